@@ -1,0 +1,57 @@
+# ------------------------------------------------------------
+# Makefile  drystep-vga netlists, benches, tests and sign-off
+# ------------------------------------------------------------
+CELLS     := vga_bias vga_core vga_cmota vga_buf eq_in
+CORNERS   := typ slow slow_hot fast_cold fast
+CORNER    ?= typ
+CODE      ?= 7
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
+
+.PHONY: all setup netlist test signoff check bench mismatch pending clean
+
+all: setup netlist signoff
+
+# ---- set-up --------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---- netlists from xschem --------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# ---- tests and sign-off ------------------------------------------------------------
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlist
+	$(SIGNOFF) run signoff/drystep.toml
+
+check: test signoff pending
+
+pending:
+	@echo "---- signoff/pending: rows and parts not met yet ----"
+	@cat signoff/pending
+
+# ---- design runs -----------------------------------------------------------------
+bench: setup netlist
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER=$(CORNER); valid: $(CORNERS)"; exit 2;; esac
+	@case "$(CODE)" in 0|1|2|3|4|5|6|7) ;; *) echo "CODE=$(CODE) is outside 0..7; valid: 0 1 2 3 4 5 6 7"; exit 2;; esac
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/bench.py $(CORNER) $(CODE)
+
+mismatch: setup netlist
+	$(SIGNOFF) sim signoff/drystep.toml mm --corner typ --samples 40
+
+clean:
+	rm -rf build/netlist build/signoff build/bench

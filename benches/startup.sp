@@ -1,0 +1,63 @@
+* drystep-vga startup: supply ramp, then both loops from the upper rail
+*----------------------------------------------------------------------
+* startup.sp  Settling after power-up, loop states and gain after it
+*----------------------------------------------------------------------
+* Run 1 ramps VCC, IREF, the gain word and the input from 0 in 100 ns.
+* Run 2 holds VCC from the start and begins with VTOP and VGON at VCC.
+* Each run ends with a 200 MHz tone, 10 mV peak in, to show the gain.
+.include ../spice/vga.spice
+.param vicm=1.55 code=7 high=0
+.param ramp={1 - high}
+
+*---- supplies, reference and input follow the ramp ----------------------
+vcc    VCC    0  pwl(0 {high * vdd} 100n {vdd})
+vcceq  VCCEQ  0  pwl(0 {high * vdd} 100n {vdd})
+iref   VCC    IREF  pwl(0 {high * 100u} 100n 100u)
+vtone  TONE   0  dc 0 sin(0 10m 200meg 700n)
+bsp    SP     0  v = {vicm} * min(time / 100n + {high}, 1) + v(TONE) / 2
+bsn    SN     0  v = {vicm} * min(time / 100n + {high}, 1) - v(TONE) / 2
+rsp    SP     INP   50
+rsn    SN     INN   50
+
+*---- gain word, code 7, rising with the supply through 1 kohm -----------
+vg0    GD0  0  pwl(0 {high * vdd} 100n {vdd})
+rg0    GD0  G0  1k
+rg1    GD0  G1  1k
+rg2    GD0  G2  1k
+rg3    GD0  G3  1k
+rg4    GD0  G4  1k
+rg5    GD0  G5  1k
+rg6    GD0  G6  1k
+
+*---- amplifier and load -------------------------------------------------
+xdut   VCC 0 INP INN OUTP OUTN G0 G1 G2 G3 G4 G5 G6 IREF  vga
+xeq    VCCEQ 0 OUTP OUTN IBEQ                              eq_in
+ieq    IBEQ  0  pwl(0 {high * 100u} 100n 100u)
+
+.ic v(xdut.vtop)={high * vdd} v(xdut.vgon)={high * vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* intended state: the operating point with the supply up
+alterparam high=1
+reset
+op
+let vgon_target = v(xdut.vgon)
+let vcm_target = (v(outp) + v(outn)) / 2
+echo "vgon_target_v = $&vgon_target"
+echo "vcm_target_v = $&vcm_target"
+
+foreach run 0 1
+  alterparam high=$run
+  reset
+  tran 50p 800n uic
+  let vcm = (v(outp) + v(outn)) / 2
+  let vdiff = v(outp) - v(outn)
+  let vgon = v(xdut.vgon)
+  let vtop = v(xdut.vtop)
+  wrdata startup_run{$run}.txt vcm vdiff vgon vtop
+end
+.endc
+.end

@@ -1,0 +1,105 @@
+* drystep-vga stb: common-mode loop and VGON replica loop, Tian probes
+*----------------------------------------------------------------------
+* stb.sp  Loop gain and phase margin of the two feedback loops
+*----------------------------------------------------------------------
+* The cells are joined exactly as in spice/vga.spice, except that each
+* loop passes through a Tian probe: VTOP between vga_cmota and its loads,
+* and the gate rail between the VGON driver and the replica switch gate.
+* tests/test_netlists.py checks that the wiring stays equal to vga.spice.
+.include ../spice/vga.spice
+.param vicm=1.55 code=0
+
+*---- supplies, reference, source, gain word -----------------------------
+vcc    VCC    0  {vdd}
+vcceq  VCCEQ  0  {vdd}
+iref   VCC    IREF  100u
+vsp    SP     0  dc {vicm}
+vsn    SN     0  dc {vicm}
+rsp    SP     INP   50
+rsn    SN     INN   50
+vg0    GD0  0  {code > 0.5 ? vdd : 0}
+vg1    GD1  0  {code > 1.5 ? vdd : 0}
+vg2    GD2  0  {code > 2.5 ? vdd : 0}
+vg3    GD3  0  {code > 3.5 ? vdd : 0}
+vg4    GD4  0  {code > 4.5 ? vdd : 0}
+vg5    GD5  0  {code > 5.5 ? vdd : 0}
+vg6    GD6  0  {code > 6.5 ? vdd : 0}
+rg0    GD0  G0  1k
+rg1    GD1  G1  1k
+rg2    GD2  G2  1k
+rg3    GD3  G3  1k
+rg4    GD4  G4  1k
+rg5    GD5  G5  1k
+rg6    GD6  G6  1k
+
+*---- amplifier, as in vga.spice but for the probes ----------------------
+xbias  VCC 0 IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE            vga_bias
+xcore  VCC 0 INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6       vga_core
+xcm    VCC 0 INP INN CP CN NB_OTA VTOPDRIVE                             vga_cmota
+xbuf   VCC 0 CP CN OUTP OUTN VTOP NB_BUF                                vga_buf
+xwires INP INN CP CN OUTP OUTN VTOP VGON 0                              vga_wires
+
+*---- Tian probes: source from driver to load, current into the load side
+vcmloop   VTOP     VTOPDRIVE  dc 0 ac 0
+icmloop   0        VTOP       dc 0 ac 0
+vrploop   VGSENSE  VGON       dc 0 ac 0
+irploop   0        VGSENSE    dc 0 ac 0
+
+*---- load ----------------------------------------------------------------
+xeq    VCCEQ 0 OUTP OUTN IBEQ  eq_in
+ieq    IBEQ  0  100u
+
+.control
+foreach c 0 7
+  alterparam code=$c
+  reset
+
+  * common-mode loop
+  alter vcmloop acmag=1
+  alter icmloop acmag=0
+  ac dec 40 1e4 1e11
+  let vdrive = v(vtopdrive)
+  let vload = v(vtop)
+  alter vcmloop acmag=0
+  alter icmloop acmag=1
+  ac dec 40 1e4 1e11
+  let idrive = i(vcmloop)
+  let tv = -vdrive / vload
+  let ti = idrive / (1 - idrive)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopmag = mag(loop)
+  let loopphase = cph(loop) * 180 / pi
+  meas ac cm_ugf when loopmag=1 fall=1
+  meas ac cm_phase find loopphase at=cm_ugf
+  meas ac cm_dc find loopmag at=1e4
+  let pm = 180 + cm_phase
+  let dcdb = db(cm_dc)
+  echo "pm_deg = $&pm"
+  echo "ugf_hz = $&cm_ugf"
+  echo "cm_loop_gain_db = $&dcdb"
+
+  * replica loop of the switch gate rail
+  alter icmloop acmag=0
+  alter vrploop acmag=1
+  alter irploop acmag=0
+  ac dec 40 1e3 1e11
+  let vdrive = v(vgon)
+  let vload = v(vgsense)
+  alter vrploop acmag=0
+  alter irploop acmag=1
+  ac dec 40 1e3 1e11
+  let idrive = i(vrploop)
+  let tv = -vdrive / vload
+  let ti = idrive / (1 - idrive)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopmag = mag(loop)
+  let loopphase = cph(loop) * 180 / pi
+  meas ac rp_ugf when loopmag=1 fall=1
+  meas ac rp_phase find loopphase at=rp_ugf
+  let rpm = 180 + rp_phase
+  echo "replica_pm_deg = $&rpm"
+  echo "replica_ugf_hz = $&rp_ugf"
+  alter irploop acmag=0
+end
+.endc
+.end
