@@ -11,7 +11,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all setup netlist test signoff check bench mismatch pending clean
+.PHONY: all setup netlist test signoff check bench blocks mismatch pending clean
 
 all: setup netlist signoff
 
@@ -49,6 +49,10 @@ bench: setup netlist
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER=$(CORNER); valid: $(CORNERS)"; exit 2;; esac
 	@case "$(CODE)" in 0|1|2|3|4|5|6|7) ;; *) echo "CODE=$(CODE) is outside 0..7; valid: 0 1 2 3 4 5 6 7"; exit 2;; esac
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/bench.py $(CORNER) $(CODE)
+
+blocks: setup netlist
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER=$(CORNER); valid: $(CORNERS)"; exit 2;; esac
+	$(SIGNOFF) sim benches/blocks/blocks.toml bias_stb cmota_stb --corner $(CORNER) --out build/blocks
 
 mismatch: setup netlist
 	$(SIGNOFF) sim signoff/drystep.toml mm --corner typ --samples 40

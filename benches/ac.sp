@@ -15,7 +15,7 @@ set wr_vecnames
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
-  ac dec 40 1e7 4e10
+  ac dec 40 1e7 1e11
   let gain = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
   wrdata ac_code{$c}.txt gain
 end

@@ -1,26 +1,26 @@
-* drystep-vga startup: supply ramp, then both loops from the upper rail
+* drystep-vga startup: supply ramp, from the lower and from the upper rail
 *----------------------------------------------------------------------
 * startup.sp  Settling after power-up, loop states and gain after it
 *----------------------------------------------------------------------
-* Run 1 ramps VCC, IREF, the gain word and the input from 0 in 100 ns.
-* Run 2 holds VCC from the start and begins with VTOP and VGON at VCC.
-* Each run ends with a 200 MHz tone, 10 mV peak in, to show the gain.
+* Both runs ramp VCC, IREF, the gain word and the input from 0 in 100 ns.
+* In run 1 (high=1) bench switches also hold VTOP and VGON at VCC until
+* 101 ns, so both loops must come down from the upper rail. Each run
+* ends with a 200 MHz tone, 10 mV peak in, to show the gain at code 7.
 .include ../spice/vga.spice
 .param vicm=1.55 code=7 high=0
-.param ramp={1 - high}
 
 *---- supplies, reference and input follow the ramp ----------------------
-vcc    VCC    0  pwl(0 {high * vdd} 100n {vdd})
-vcceq  VCCEQ  0  pwl(0 {high * vdd} 100n {vdd})
-iref   VCC    IREF  pwl(0 {high * 100u} 100n 100u)
+vcc    VCC    0  pwl(0 0 100n {vdd})
+vcceq  VCCEQ  0  pwl(0 0 100n {vdd})
+iref   VCC    IREF  pwl(0 0 100n 100u)
 vtone  TONE   0  dc 0 sin(0 10m 200meg 700n)
-bsp    SP     0  v = {vicm} * min(time / 100n + {high}, 1) + v(TONE) / 2
-bsn    SN     0  v = {vicm} * min(time / 100n + {high}, 1) - v(TONE) / 2
+bsp    SP     0  v = {vicm} * min(time / 100n, 1) + v(TONE) / 2
+bsn    SN     0  v = {vicm} * min(time / 100n, 1) - v(TONE) / 2
 rsp    SP     INP   50
 rsn    SN     INN   50
 
 *---- gain word, code 7, rising with the supply through 1 kohm -----------
-vg0    GD0  0  pwl(0 {high * vdd} 100n {vdd})
+vg0    GD0  0  pwl(0 0 100n {vdd})
 rg0    GD0  G0  1k
 rg1    GD0  G1  1k
 rg2    GD0  G2  1k
@@ -32,16 +32,20 @@ rg6    GD0  G6  1k
 *---- amplifier and load -------------------------------------------------
 xdut   VCC 0 INP INN OUTP OUTN G0 G1 G2 G3 G4 G5 G6 IREF  vga
 xeq    VCCEQ 0 OUTP OUTN IBEQ                              eq_in
-ieq    IBEQ  0  pwl(0 {high * 100u} 100n 100u)
+ieq    IBEQ  0  pwl(0 0 100n 100u)
 
-.ic v(xdut.vtop)={high * vdd} v(xdut.vgon)={high * vdd}
+*---- upper-rail start: bench switches on VTOP and VGON ------------------
+vhold  HOLD  0  pwl(0 {high} 101n {high} 102n 0)
+shtop  VCC   xdut.vtop  HOLD 0  holdswitch
+shgon  VCC   xdut.vgon  HOLD 0  holdswitch
+.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * intended state: the operating point with the supply up
-alterparam high=1
+alterparam high=0
 reset
 op
 let vgon_target = v(xdut.vgon)
@@ -52,7 +56,7 @@ echo "vcm_target_v = $&vcm_target"
 foreach run 0 1
   alterparam high=$run
   reset
-  tran 50p 800n uic
+  tran 50p 800n
   let vcm = (v(outp) + v(outn)) / 2
   let vdiff = v(outp) - v(outn)
   let vgon = v(xdut.vgon)

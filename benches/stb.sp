@@ -60,11 +60,12 @@ foreach c 0 7
   ac dec 40 1e4 1e11
   let vdrive = v(vtopdrive)
   let vload = v(vtop)
+  set voltage_run = $curplot
   alter vcmloop acmag=0
   alter icmloop acmag=1
   ac dec 40 1e4 1e11
   let idrive = i(vcmloop)
-  let tv = -vdrive / vload
+  let tv = -{$voltage_run}.vdrive / {$voltage_run}.vload
   let ti = idrive / (1 - idrive)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopmag = mag(loop)
@@ -85,11 +86,12 @@ foreach c 0 7
   ac dec 40 1e3 1e11
   let vdrive = v(vgon)
   let vload = v(vgsense)
+  set voltage_run = $curplot
   alter vrploop acmag=0
   alter irploop acmag=1
   ac dec 40 1e3 1e11
   let idrive = i(vrploop)
-  let tv = -vdrive / vload
+  let tv = -{$voltage_run}.vdrive / {$voltage_run}.vload
   let ti = idrive / (1 - idrive)
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loopmag = mag(loop)

@@ -15,6 +15,7 @@ FINAL_FROM = 600e-9       # final values are the mean over 600 to 700 ns
 BAND = 0.010
 TONE = (720e-9, 800e-9)   # whole tone periods after its first cycles
 TONE_PEAK_IN = 0.010
+TONE_HZ = 200e6
 
 
 def settle_time(time, wave, start):
@@ -43,16 +44,21 @@ def one_run(path: Path, start: float):
     settle_cm, vcm = settle_time(time, data[:, 1], start)
     settle_diff, _ = settle_time(time, data[:, 2], start)
     vgon = data[(time >= FINAL_FROM) & (time <= QUIET_END), 3].mean()
+    # least-squares sine at the tone frequency over whole periods, so the sampling grid does not matter
     tone = (time >= TONE[0]) & (time <= TONE[1])
-    swing = data[tone, 2].max() - data[tone, 2].min()
-    gain_db = 20 * np.log10(swing / 2 / TONE_PEAK_IN)
+    if np.count_nonzero(tone) < 40:
+        raise MeasureError(f"{path}: too few points in the tone window")
+    phase = 2 * np.pi * TONE_HZ * time[tone]
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, data[tone, 2], rcond=None)
+    gain_db = 20 * np.log10(np.hypot(sine, cosine) / TONE_PEAK_IN)
     return max(settle_cm, settle_diff), vcm, vgon, gain_db
 
 
 def measure(folder: Path, targets: tuple[float, float]) -> list[tuple[str, float]]:
     vgon_target, vcm_target = targets
     figures = []
-    for run, start, tag in ((0, RAMP_END, ""), (1, 0.0, "_high")):
+    for run, start, tag in ((0, RAMP_END, ""), (1, RAMP_END, "_high")):
         settle, vcm, vgon, gain_db = one_run(folder / f"startup_run{run}.txt", start)
         figures += [(f"settle{tag}_ns", settle * 1e9),
                     (f"vgon_err{tag}_mv", abs(vgon - vgon_target) * 1e3),

@@ -21,21 +21,25 @@ SHEET_PER_UM = 257.0
 HEAD_OHM_UM = 70.0
 
 # ---- sizes ----------------------------------------------------------------------------
-LOAD_OHM = 160.0          # Rc: 2.5 mA x 160 ohm = 0.40 V from VTOP
-DEGENERATION_OHM = 276.0  # Re at code 0, for 0 dB through the buffer
+LOAD_OHM = 150.0          # Rc: 2.7 mA x 150 ohm = 0.40 V from VTOP
+DEGENERATION_OHM = 259.0  # Re at code 0, for 0 dB through the buffer
 PAIR_UNITS = 10           # main units a side, 0.25 mA each
 SENSE_UNITS = 2           # sense units a side, f = 2/12
 CONVERTER_UNITS = 4       # converter units a side, 1 mA together
-TAIL_FINGERS = 3          # tail = 3 devices of 30 um, replica = 1 of 30 um, so N = 3
-TAIL_WIDTH = 25.0
+TAIL_FINGERS = 3          # tail devices a side; the replica tail is one more of the same
+TAIL_WIDTH = 20.0         # um, l = 0.45 um; narrow to keep the emitters light
+REPLICA_RATIO = 3         # replica ladder = TAIL_FINGERS x main ladder
+LOOP_PMOS_WIDTH = 40.0    # um, carries the loop current, tail / TAIL_FINGERS
+LOOP_MIRROR_WIDTH = 6.0   # um, diode of the loop-current mirror at 0.2 mA
 DRIVER_FEED_OHM = 300.0   # collector feed of the gate drivers
-REPLICA_RATIO = 3         # replica ladder = 3 x main ladder
-SWITCH_SHARE = 0.6       # switch on-resistance as a share of its branch
+DRIVER_NX = 4             # gate-driver follower emitters
+DRIVER_SINK_UNITS = 10    # NB_CORE units, 100 uA each
+SWITCH_SHARE = 0.6        # switch on-resistance as a share of its branch
 REFERENCE_SWITCH = (10.0, 600.0)   # vga_bias holds w = 10 um at 600 ohm
 # Calibration at typical: the replica switches sit 0.13 V higher than the main ones (body effect),
-# and the converter keeps about 5 % of the replica current, so both are trimmed here.
-REPLICA_SWITCH_SCALE = 1.6
-REPLICA_RESISTOR_SCALE = 0.81
+# and the converter loop keeps about 11 % of the replica current at code 7, so both are trimmed here.
+REPLICA_SWITCH_SCALE = 1.3
+REPLICA_RESISTOR_SCALE = 0.75
 # Per-code trim of the summed ladder conductance, written by tools/trim_ladder.py from a typical ac run
 CODE_TRIM = json.loads((Path(__file__).resolve().parent / "vga_core_trim.json").read_text())["code_trim"]
 
@@ -79,11 +83,13 @@ def draw(path):
         for unit in range(CONVERTER_UNITS):
             sheet.npn(f"Qc{side}_{unit}", f"Y{side}", f"S{side}", f"EC{side}",
                       comment="converter, held at 1 mA by the loop" if unit == 0 else "")
-        sheet.npn(f"Qf{side}", f"FD{side}", f"Y{side}", f"GT{side}", nx=4, comment="gate driver, 1 mA into 100 fF")
+        sheet.npn(f"Qf{side}", f"FD{side}", f"Y{side}", f"GT{side}", nx=DRIVER_NX, comment="gate driver into the tail gates")
         width, length = rppd_size(DRIVER_FEED_OHM)
         sheet.rppd(f"Rfd{side}", "VCC", f"FD{side}", width, length, comment="drops 0.3 V, Vce under 1.5 V")
-        sheet.nmos(f"Mf{side}", f"GT{side}", "NB_CORE", "VEE", 40, 1, 10, comment="driver sink, 10 units, 1 mA")
-        sheet.pmos(f"Mp{side}", f"Y{side}", "PB", "VCC", 30, 0.45, 6, comment="loop current, 1 mA = tail / 3")
+        sheet.nmos(f"Mf{side}", f"GT{side}", "NB_CORE", "VEE", 4 * DRIVER_SINK_UNITS, 1, DRIVER_SINK_UNITS,
+                   comment=f"driver sink, {DRIVER_SINK_UNITS} units")
+        sheet.pmos(f"Mp{side}", f"Y{side}", "PB", "VCC", LOOP_PMOS_WIDTH, 0.45, max(1, round(LOOP_PMOS_WIDTH / 5)),
+                   comment="loop current = one tail finger")
         for finger in range(TAIL_FINGERS):
             sheet.nmos(f"Mt{side}_{finger}", f"E{side}", f"GT{side}", "VEE", TAIL_WIDTH, 0.45, 6,
                        comment="tail, 3 x 1 mA, Vds down to 0.35 V" if finger == 0 else "")
@@ -93,7 +99,7 @@ def draw(path):
     for side, _, collector in sides:
         width, length = rppd_size(LOAD_OHM)
         sheet.rppd(f"Rc{side}", "VTOP", collector, width, length, comment=f"Rc {LOAD_OHM:.0f} ohm")
-    sheet.pmos("Mpb", "PB", "PB", "VCC", 6, 0.45, 1, comment="loop current mirror, 0.2 mA")
+    sheet.pmos("Mpb", "PB", "PB", "VCC", LOOP_MIRROR_WIDTH, 0.45, 1, comment="loop current mirror, 0.2 mA")
     sheet.nmos("Mnb", "PB", "NB_CORE", "VEE", 8, 1, 2, comment="2 units of NB_CORE")
 
     # degeneration ladder and its replica
@@ -132,4 +138,11 @@ def draw(path):
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "xschem/vga_core.sch")
+    # NAME=VALUE arguments override the sizes above, for trial runs written elsewhere
+    for argument in [word for word in sys.argv[1:] if "=" in word]:
+        name, value = argument.split("=", 1)
+        if name not in globals() or not name.isupper():
+            sys.exit(f"vga_core_sch.py: no size named {name}")
+        globals()[name] = type(globals()[name])(float(value))
+    paths = [word for word in sys.argv[1:] if "=" not in word]
+    draw(paths[0] if paths else "xschem/vga_core.sch")

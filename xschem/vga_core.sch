@@ -198,7 +198,7 @@ C {lab_pin.sym} 1700 1970 0 1 {name=l129 lab=FD1}
 C {lab_pin.sym} 1660 2000 0 0 {name=l130 lab=Y1}
 C {lab_pin.sym} 1700 2030 0 1 {name=l131 lab=GT1}
 C {lab_pin.sym} 1700 2000 0 1 {name=l132 lab=VEE}
-T {gate driver, 1 mA into 100 fF} 1725 2040 0 0 0.2 0.2 {}
+T {gate driver into the tail gates} 1725 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 2000 0 0 {name=Rfd1 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1970 0 0 {name=l133 lab=VCC}
 C {lab_pin.sym} 2100 2030 0 0 {name=l134 lab=FD1}
@@ -208,30 +208,30 @@ C {lab_pin.sym} 20 2230 0 1 {name=l135 lab=GT1}
 C {lab_pin.sym} -20 2260 0 0 {name=l136 lab=NB_CORE}
 C {lab_pin.sym} 20 2290 0 1 {name=l137 lab=VEE}
 C {lab_pin.sym} 20 2260 0 1 {name=l138 lab=VEE}
-T {driver sink, 10 units, 1 mA} 45 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2260 0 0 {name=Mp1 l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {driver sink, 10 units} 45 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2260 0 0 {name=Mp1 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2230 0 1 {name=l139 lab=VCC}
 C {lab_pin.sym} 400 2260 0 0 {name=l140 lab=PB}
 C {lab_pin.sym} 440 2290 0 1 {name=l141 lab=Y1}
 C {lab_pin.sym} 440 2260 0 1 {name=l142 lab=VCC}
-T {loop current, 1 mA = tail / 3} 465 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2260 0 0 {name=Mt1_0 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {loop current = one tail finger} 465 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2260 0 0 {name=Mt1_0 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2230 0 1 {name=l143 lab=E1}
 C {lab_pin.sym} 820 2260 0 0 {name=l144 lab=GT1}
 C {lab_pin.sym} 860 2290 0 1 {name=l145 lab=VEE}
 C {lab_pin.sym} 860 2260 0 1 {name=l146 lab=VEE}
 T {tail, 3 x 1 mA, Vds down to 0.35 V} 885 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2260 0 0 {name=Mt1_1 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2260 0 0 {name=Mt1_1 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2230 0 1 {name=l147 lab=E1}
 C {lab_pin.sym} 1240 2260 0 0 {name=l148 lab=GT1}
 C {lab_pin.sym} 1280 2290 0 1 {name=l149 lab=VEE}
 C {lab_pin.sym} 1280 2260 0 1 {name=l150 lab=VEE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2260 0 0 {name=Mt1_2 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2260 0 0 {name=Mt1_2 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2230 0 1 {name=l151 lab=E1}
 C {lab_pin.sym} 1660 2260 0 0 {name=l152 lab=GT1}
 C {lab_pin.sym} 1700 2290 0 1 {name=l153 lab=VEE}
 C {lab_pin.sym} 1700 2260 0 1 {name=l154 lab=VEE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2260 0 0 {name=Mr1 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2260 0 0 {name=Mr1 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2230 0 1 {name=l155 lab=EC1}
 C {lab_pin.sym} 2080 2260 0 0 {name=l156 lab=GT1}
 C {lab_pin.sym} 2120 2290 0 1 {name=l157 lab=VEE}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1700 2570 0 1 {name=l175 lab=FD2}
 C {lab_pin.sym} 1660 2600 0 0 {name=l176 lab=Y2}
 C {lab_pin.sym} 1700 2630 0 1 {name=l177 lab=GT2}
 C {lab_pin.sym} 1700 2600 0 1 {name=l178 lab=VEE}
-T {gate driver, 1 mA into 100 fF} 1725 2640 0 0 0.2 0.2 {}
+T {gate driver into the tail gates} 1725 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 2600 0 0 {name=Rfd2 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 2570 0 0 {name=l179 lab=VCC}
 C {lab_pin.sym} 2100 2630 0 0 {name=l180 lab=FD2}
@@ -274,44 +274,44 @@ C {lab_pin.sym} 20 2830 0 1 {name=l181 lab=GT2}
 C {lab_pin.sym} -20 2860 0 0 {name=l182 lab=NB_CORE}
 C {lab_pin.sym} 20 2890 0 1 {name=l183 lab=VEE}
 C {lab_pin.sym} 20 2860 0 1 {name=l184 lab=VEE}
-T {driver sink, 10 units, 1 mA} 45 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=Mp2 l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {driver sink, 10 units} 45 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=Mp2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2830 0 1 {name=l185 lab=VCC}
 C {lab_pin.sym} 400 2860 0 0 {name=l186 lab=PB}
 C {lab_pin.sym} 440 2890 0 1 {name=l187 lab=Y2}
 C {lab_pin.sym} 440 2860 0 1 {name=l188 lab=VCC}
-T {loop current, 1 mA = tail / 3} 465 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2860 0 0 {name=Mt2_0 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {loop current = one tail finger} 465 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2860 0 0 {name=Mt2_0 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2830 0 1 {name=l189 lab=E2}
 C {lab_pin.sym} 820 2860 0 0 {name=l190 lab=GT2}
 C {lab_pin.sym} 860 2890 0 1 {name=l191 lab=VEE}
 C {lab_pin.sym} 860 2860 0 1 {name=l192 lab=VEE}
 T {tail, 3 x 1 mA, Vds down to 0.35 V} 885 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=Mt2_1 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2860 0 0 {name=Mt2_1 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2830 0 1 {name=l193 lab=E2}
 C {lab_pin.sym} 1240 2860 0 0 {name=l194 lab=GT2}
 C {lab_pin.sym} 1280 2890 0 1 {name=l195 lab=VEE}
 C {lab_pin.sym} 1280 2860 0 1 {name=l196 lab=VEE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2860 0 0 {name=Mt2_2 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2860 0 0 {name=Mt2_2 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2830 0 1 {name=l197 lab=E2}
 C {lab_pin.sym} 1660 2860 0 0 {name=l198 lab=GT2}
 C {lab_pin.sym} 1700 2890 0 1 {name=l199 lab=VEE}
 C {lab_pin.sym} 1700 2860 0 1 {name=l200 lab=VEE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2860 0 0 {name=Mr2 l=0.45u w=25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2860 0 0 {name=Mr2 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2830 0 1 {name=l201 lab=EC2}
 C {lab_pin.sym} 2080 2860 0 0 {name=l202 lab=GT2}
 C {lab_pin.sym} 2120 2890 0 1 {name=l203 lab=VEE}
 C {lab_pin.sym} 2120 2860 0 1 {name=l204 lab=VEE}
 T {replica of one tail finger} 2145 2900 0 0 0.2 0.2 {}
 T {---- loads and loop bias ----} 0 3010 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 3200 0 0 {name=Rc1 w=8e-6 l=4.708e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3200 0 0 {name=Rc1 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3170 0 0 {name=l205 lab=VTOP}
 C {lab_pin.sym} 0 3230 0 0 {name=l206 lab=CN}
-T {Rc 160 ohm} 45 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 3200 0 0 {name=Rc2 w=8e-6 l=4.708e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {Rc 150 ohm} 45 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3200 0 0 {name=Rc2 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3170 0 0 {name=l207 lab=VTOP}
 C {lab_pin.sym} 420 3230 0 0 {name=l208 lab=CP}
-T {Rc 160 ohm} 465 3240 0 0 0.2 0.2 {}
+T {Rc 150 ohm} 465 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3200 0 0 {name=Mpb l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 3170 0 1 {name=l209 lab=VCC}
 C {lab_pin.sym} 820 3200 0 0 {name=l210 lab=PB}
@@ -325,191 +325,191 @@ C {lab_pin.sym} 1280 3230 0 1 {name=l215 lab=VEE}
 C {lab_pin.sym} 1280 3200 0 1 {name=l216 lab=VEE}
 T {2 units of NB_CORE} 1305 3240 0 0 0.2 0.2 {}
 T {---- degeneration ladder and replica ----} 0 3350 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 3540 0 0 {name=Re0 w=4e-6 l=4.023e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3540 0 0 {name=Re0 w=8e-6 l=7.946e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3510 0 0 {name=l217 lab=E1}
 C {lab_pin.sym} 0 3570 0 0 {name=l218 lab=E2}
-T {Re code 0, 276 ohm} 45 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 3540 0 0 {name=Rr0 w=0.5e-6 l=1.032e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {Re code 0, 264 ohm} 45 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3540 0 0 {name=Rr0 w=0.5e-6 l=0.883e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 3510 0 0 {name=l219 lab=EC1}
 C {lab_pin.sym} 420 3570 0 0 {name=l220 lab=EC2}
 T {replica, 3 x} 465 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3540 0 0 {name=Ra1 w=8e-6 l=6.364e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 3540 0 0 {name=Ra1 w=8e-6 l=5.566e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3510 0 0 {name=l221 lab=E1}
 C {lab_pin.sym} 840 3570 0 0 {name=l222 lab=LA1}
-T {branch 1: 1066 ohm} 885 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3540 0 0 {name=Rb1 w=8e-6 l=6.364e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 1: 938 ohm} 885 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 3540 0 0 {name=Rb1 w=8e-6 l=5.566e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 3510 0 0 {name=l223 lab=LB1}
 C {lab_pin.sym} 1260 3570 0 0 {name=l224 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3540 0 0 {name=Ms1 l=0.45u w=9.38u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3540 0 0 {name=Ms1 l=0.45u w=10.66u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3510 0 1 {name=l225 lab=LA1}
 C {lab_pin.sym} 1660 3540 0 0 {name=l226 lab=SW1}
 C {lab_pin.sym} 1700 3570 0 1 {name=l227 lab=LB1}
 C {lab_pin.sym} 1700 3540 0 1 {name=l228 lab=VEE}
-T {switch 640 ohm at VGON} 1725 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 3540 0 0 {name=Rra1 w=0.5e-6 l=0.736e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 563 ohm at VGON} 1725 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 3540 0 0 {name=Rra1 w=0.5e-6 l=0.549e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3510 0 0 {name=l229 lab=EC1}
 C {lab_pin.sym} 2100 3570 0 0 {name=l230 lab=RA1}
 T {replica branch, 3 x} 2145 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3800 0 0 {name=Rrb1 w=0.5e-6 l=0.736e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3800 0 0 {name=Rrb1 w=0.5e-6 l=0.549e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3770 0 0 {name=l231 lab=RB1}
 C {lab_pin.sym} 0 3830 0 0 {name=l232 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=Mrs1 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3800 0 0 {name=Mrs1 l=0.45u w=4.62u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3770 0 1 {name=l233 lab=RA1}
 C {lab_pin.sym} 400 3800 0 0 {name=l234 lab=SW1}
 C {lab_pin.sym} 440 3830 0 1 {name=l235 lab=RB1}
 C {lab_pin.sym} 440 3800 0 1 {name=l236 lab=VEE}
 T {replica switch} 465 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3800 0 0 {name=Ra2 w=8e-6 l=4.999e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 3800 0 0 {name=Ra2 w=8e-6 l=4.316e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3770 0 0 {name=l237 lab=E1}
 C {lab_pin.sym} 840 3830 0 0 {name=l238 lab=LA2}
-T {branch 2: 847 ohm} 885 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3800 0 0 {name=Rb2 w=8e-6 l=4.999e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 2: 737 ohm} 885 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 3800 0 0 {name=Rb2 w=8e-6 l=4.316e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 3770 0 0 {name=l239 lab=LB2}
 C {lab_pin.sym} 1260 3830 0 0 {name=l240 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3800 0 0 {name=Ms2 l=0.45u w=11.81u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3800 0 0 {name=Ms2 l=0.45u w=13.57u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3770 0 1 {name=l241 lab=LA2}
 C {lab_pin.sym} 1660 3800 0 0 {name=l242 lab=SW2}
 C {lab_pin.sym} 1700 3830 0 1 {name=l243 lab=LB2}
 C {lab_pin.sym} 1700 3800 0 1 {name=l244 lab=VEE}
-T {switch 508 ohm at VGON} 1725 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 3800 0 0 {name=Rra2 w=0.5e-6 l=0.528e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 442 ohm at VGON} 1725 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 3800 0 0 {name=Rra2 w=1e-6 l=1.018e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 3770 0 0 {name=l245 lab=EC1}
 C {lab_pin.sym} 2100 3830 0 0 {name=l246 lab=RA2}
 T {replica branch, 3 x} 2145 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4060 0 0 {name=Rrb2 w=0.5e-6 l=0.528e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4060 0 0 {name=Rrb2 w=1e-6 l=1.018e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4030 0 0 {name=l247 lab=RB2}
 C {lab_pin.sym} 0 4090 0 0 {name=l248 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 4060 0 0 {name=Mrs2 l=0.45u w=6.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4060 0 0 {name=Mrs2 l=0.45u w=5.88u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4030 0 1 {name=l249 lab=RA2}
 C {lab_pin.sym} 400 4060 0 0 {name=l250 lab=SW2}
 C {lab_pin.sym} 440 4090 0 1 {name=l251 lab=RB2}
 C {lab_pin.sym} 440 4060 0 1 {name=l252 lab=VEE}
 T {replica switch} 465 4100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 4060 0 0 {name=Ra3 w=8e-6 l=3.915e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 4060 0 0 {name=Ra3 w=8e-6 l=3.301e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 4030 0 0 {name=l253 lab=E1}
 C {lab_pin.sym} 840 4090 0 0 {name=l254 lab=LA3}
-T {branch 3: 673 ohm} 885 4100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4060 0 0 {name=Rb3 w=8e-6 l=3.915e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 3: 574 ohm} 885 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4060 0 0 {name=Rb3 w=8e-6 l=3.301e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4030 0 0 {name=l255 lab=LB3}
 C {lab_pin.sym} 1260 4090 0 0 {name=l256 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4060 0 0 {name=Ms3 l=0.45u w=14.87u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4060 0 0 {name=Ms3 l=0.45u w=17.42u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4030 0 1 {name=l257 lab=LA3}
 C {lab_pin.sym} 1660 4060 0 0 {name=l258 lab=SW3}
 C {lab_pin.sym} 1700 4090 0 1 {name=l259 lab=LB3}
 C {lab_pin.sym} 1700 4060 0 1 {name=l260 lab=VEE}
-T {switch 404 ohm at VGON} 1725 4100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 4060 0 0 {name=Rra3 w=2e-6 l=2.271e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 344 ohm at VGON} 1725 4100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 4060 0 0 {name=Rra3 w=8e-6 l=7.767e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 4030 0 0 {name=l261 lab=EC1}
 C {lab_pin.sym} 2100 4090 0 0 {name=l262 lab=RA3}
 T {replica branch, 3 x} 2145 4100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4320 0 0 {name=Rrb3 w=2e-6 l=2.271e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4320 0 0 {name=Rrb3 w=8e-6 l=7.767e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4290 0 0 {name=l263 lab=RB3}
 C {lab_pin.sym} 0 4350 0 0 {name=l264 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 4320 0 0 {name=Mrs3 l=0.45u w=7.93u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4320 0 0 {name=Mrs3 l=0.45u w=7.55u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4290 0 1 {name=l265 lab=RA3}
 C {lab_pin.sym} 400 4320 0 0 {name=l266 lab=SW3}
 C {lab_pin.sym} 440 4350 0 1 {name=l267 lab=RB3}
 C {lab_pin.sym} 440 4320 0 1 {name=l268 lab=VEE}
 T {replica switch} 465 4360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 4320 0 0 {name=Ra4 w=8e-6 l=3.054e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 4320 0 0 {name=Ra4 w=8e-6 l=2.457e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 4290 0 0 {name=l269 lab=E1}
 C {lab_pin.sym} 840 4350 0 0 {name=l270 lab=LA4}
-T {branch 4: 534 ohm} 885 4360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4320 0 0 {name=Rb4 w=8e-6 l=3.054e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 4: 438 ohm} 885 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4320 0 0 {name=Rb4 w=8e-6 l=2.457e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4290 0 0 {name=l271 lab=LB4}
 C {lab_pin.sym} 1260 4350 0 0 {name=l272 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4320 0 0 {name=Ms4 l=0.45u w=18.72u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4320 0 0 {name=Ms4 l=0.45u w=22.81u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4290 0 1 {name=l273 lab=LA4}
 C {lab_pin.sym} 1660 4320 0 0 {name=l274 lab=SW4}
 C {lab_pin.sym} 1700 4350 0 1 {name=l275 lab=LB4}
 C {lab_pin.sym} 1700 4320 0 1 {name=l276 lab=VEE}
-T {switch 321 ohm at VGON} 1725 4360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 4320 0 0 {name=Rra4 w=8e-6 l=7.810e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 263 ohm at VGON} 1725 4360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 4320 0 0 {name=Rra4 w=8e-6 l=5.869e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 4290 0 0 {name=l277 lab=EC1}
 C {lab_pin.sym} 2100 4350 0 0 {name=l278 lab=RA4}
 T {replica branch, 3 x} 2145 4360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4580 0 0 {name=Rrb4 w=8e-6 l=7.810e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4580 0 0 {name=Rrb4 w=8e-6 l=5.869e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4550 0 0 {name=l279 lab=RB4}
 C {lab_pin.sym} 0 4610 0 0 {name=l280 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 4580 0 0 {name=Mrs4 l=0.45u w=9.98u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4580 0 0 {name=Mrs4 l=0.45u w=9.88u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4550 0 1 {name=l281 lab=RA4}
 C {lab_pin.sym} 400 4580 0 0 {name=l282 lab=SW4}
 C {lab_pin.sym} 440 4610 0 1 {name=l283 lab=RB4}
 C {lab_pin.sym} 440 4580 0 1 {name=l284 lab=VEE}
 T {replica switch} 465 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 4580 0 0 {name=Ra5 w=8e-6 l=2.370e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 4580 0 0 {name=Ra5 w=8e-6 l=1.794e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 4550 0 0 {name=l285 lab=E1}
 C {lab_pin.sym} 840 4610 0 0 {name=l286 lab=LA5}
-T {branch 5: 424 ohm} 885 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4580 0 0 {name=Rb5 w=8e-6 l=2.370e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 5: 332 ohm} 885 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4580 0 0 {name=Rb5 w=8e-6 l=1.794e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4550 0 0 {name=l287 lab=LB5}
 C {lab_pin.sym} 1260 4610 0 0 {name=l288 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4580 0 0 {name=Ms5 l=0.45u w=23.56u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4580 0 0 {name=Ms5 l=0.45u w=30.13u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4550 0 1 {name=l289 lab=LA5}
 C {lab_pin.sym} 1660 4580 0 0 {name=l290 lab=SW5}
 C {lab_pin.sym} 1700 4610 0 1 {name=l291 lab=LB5}
 C {lab_pin.sym} 1700 4580 0 1 {name=l292 lab=VEE}
-T {switch 255 ohm at VGON} 1725 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 4580 0 0 {name=Rra5 w=8e-6 l=6.148e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 199 ohm at VGON} 1725 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 4580 0 0 {name=Rra5 w=8e-6 l=4.377e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 4550 0 0 {name=l293 lab=EC1}
 C {lab_pin.sym} 2100 4610 0 0 {name=l294 lab=RA5}
 T {replica branch, 3 x} 2145 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4840 0 0 {name=Rrb5 w=8e-6 l=6.148e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4840 0 0 {name=Rrb5 w=8e-6 l=4.377e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4810 0 0 {name=l295 lab=RB5}
 C {lab_pin.sym} 0 4870 0 0 {name=l296 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 4840 0 0 {name=Mrs5 l=0.45u w=12.57u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4840 0 0 {name=Mrs5 l=0.45u w=13.06u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4810 0 1 {name=l297 lab=RA5}
 C {lab_pin.sym} 400 4840 0 0 {name=l298 lab=SW5}
 C {lab_pin.sym} 440 4870 0 1 {name=l299 lab=RB5}
 C {lab_pin.sym} 440 4840 0 1 {name=l300 lab=VEE}
 T {replica switch} 465 4880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 4840 0 0 {name=Ra6 w=8e-6 l=1.826e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 4840 0 0 {name=Ra6 w=8e-6 l=1.261e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 4810 0 0 {name=l301 lab=E1}
 C {lab_pin.sym} 840 4870 0 0 {name=l302 lab=LA6}
-T {branch 6: 337 ohm} 885 4880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4840 0 0 {name=Rb6 w=8e-6 l=1.826e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 6: 246 ohm} 885 4880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4840 0 0 {name=Rb6 w=8e-6 l=1.261e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4810 0 0 {name=l303 lab=LB6}
 C {lab_pin.sym} 1260 4870 0 0 {name=l304 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4840 0 0 {name=Ms6 l=0.45u w=29.67u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4840 0 0 {name=Ms6 l=0.45u w=40.61u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4810 0 1 {name=l305 lab=LA6}
 C {lab_pin.sym} 1660 4840 0 0 {name=l306 lab=SW6}
 C {lab_pin.sym} 1700 4870 0 1 {name=l307 lab=LB6}
 C {lab_pin.sym} 1700 4840 0 1 {name=l308 lab=VEE}
-T {switch 202 ohm at VGON} 1725 4880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 4840 0 0 {name=Rra6 w=8e-6 l=4.827e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 148 ohm at VGON} 1725 4880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 4840 0 0 {name=Rra6 w=8e-6 l=3.177e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 4810 0 0 {name=l309 lab=EC1}
 C {lab_pin.sym} 2100 4870 0 0 {name=l310 lab=RA6}
 T {replica branch, 3 x} 2145 4880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5100 0 0 {name=Rrb6 w=8e-6 l=4.827e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 5100 0 0 {name=Rrb6 w=8e-6 l=3.177e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5070 0 0 {name=l311 lab=RB6}
 C {lab_pin.sym} 0 5130 0 0 {name=l312 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 5100 0 0 {name=Mrs6 l=0.45u w=15.82u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 5100 0 0 {name=Mrs6 l=0.45u w=17.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 5070 0 1 {name=l313 lab=RA6}
 C {lab_pin.sym} 400 5100 0 0 {name=l314 lab=SW6}
 C {lab_pin.sym} 440 5130 0 1 {name=l315 lab=RB6}
 C {lab_pin.sym} 440 5100 0 1 {name=l316 lab=VEE}
 T {replica switch} 465 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 5100 0 0 {name=Ra7 w=8e-6 l=1.395e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 5100 0 0 {name=Ra7 w=8e-6 l=0.850e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 5070 0 0 {name=l317 lab=E1}
 C {lab_pin.sym} 840 5130 0 0 {name=l318 lab=LA7}
-T {branch 7: 268 ohm} 885 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 5100 0 0 {name=Rb7 w=8e-6 l=1.395e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {branch 7: 180 ohm} 885 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 5100 0 0 {name=Rb7 w=8e-6 l=0.850e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 5070 0 0 {name=l319 lab=LB7}
 C {lab_pin.sym} 1260 5130 0 0 {name=l320 lab=E2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5100 0 0 {name=Ms7 l=0.45u w=37.35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5100 0 0 {name=Ms7 l=0.45u w=55.49u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 5070 0 1 {name=l321 lab=LA7}
 C {lab_pin.sym} 1660 5100 0 0 {name=l322 lab=SW7}
 C {lab_pin.sym} 1700 5130 0 1 {name=l323 lab=LB7}
 C {lab_pin.sym} 1700 5100 0 1 {name=l324 lab=VEE}
-T {switch 161 ohm at VGON} 1725 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 5100 0 0 {name=Rra7 w=8e-6 l=3.778e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {switch 108 ohm at VGON} 1725 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 5100 0 0 {name=Rra7 w=8e-6 l=2.252e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 5070 0 0 {name=l325 lab=EC1}
 C {lab_pin.sym} 2100 5130 0 0 {name=l326 lab=RA7}
 T {replica branch, 3 x} 2145 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5360 0 0 {name=Rrb7 w=8e-6 l=3.778e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 5360 0 0 {name=Rrb7 w=8e-6 l=2.252e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5330 0 0 {name=l327 lab=RB7}
 C {lab_pin.sym} 0 5390 0 0 {name=l328 lab=EC2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 5360 0 0 {name=Mrs7 l=0.45u w=19.92u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 5360 0 0 {name=Mrs7 l=0.45u w=24.05u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 5330 0 1 {name=l329 lab=RA7}
 C {lab_pin.sym} 400 5360 0 0 {name=l330 lab=SW7}
 C {lab_pin.sym} 440 5390 0 1 {name=l331 lab=RB7}
