@@ -7,20 +7,21 @@
 * 101 ns, so both loops must come down from the upper rail. Each run
 * ends with a 200 MHz tone, 10 mV peak in, to show the gain at code 7.
 .include ../spice/vga.spice
-.param vicm=1.55 code=7 high=0
+.param vicm=1.55 code=7 high=0 up=0
+* up=1 starts every ramp at its end value, for the operating point that gives the targets
 
 *---- supplies, reference and input follow the ramp ----------------------
-vcc    VCC    0  pwl(0 0 100n {vdd})
-vcceq  VCCEQ  0  pwl(0 0 100n {vdd})
-iref   VCC    IREF  pwl(0 0 100n 100u)
+vcc    VCC    0  pwl(0 {up * vdd} 100n {vdd})
+vcceq  VCCEQ  0  pwl(0 {up * vdd} 100n {vdd})
+iref   VCC    IREF  pwl(0 {up * 100u} 100n 100u)
 vtone  TONE   0  dc 0 sin(0 10m 200meg 700n)
-bsp    SP     0  v = {vicm} * min(time / 100n, 1) + v(TONE) / 2
-bsn    SN     0  v = {vicm} * min(time / 100n, 1) - v(TONE) / 2
+bsp    SP     0  v = {vicm} * min(time / 100n + {up}, 1) + v(TONE) / 2
+bsn    SN     0  v = {vicm} * min(time / 100n + {up}, 1) - v(TONE) / 2
 rsp    SP     INP   50
 rsn    SN     INN   50
 
 *---- gain word, code 7, rising with the supply through 1 kohm -----------
-vg0    GD0  0  pwl(0 0 100n {vdd})
+vg0    GD0  0  pwl(0 {up * vdd} 100n {vdd})
 rg0    GD0  G0  1k
 rg1    GD0  G1  1k
 rg2    GD0  G2  1k
@@ -32,7 +33,7 @@ rg6    GD0  G6  1k
 *---- amplifier and load -------------------------------------------------
 xdut   VCC 0 INP INN OUTP OUTN G0 G1 G2 G3 G4 G5 G6 IREF  vga
 xeq    VCCEQ 0 OUTP OUTN IBEQ                              eq_in
-ieq    IBEQ  0  pwl(0 0 100n 100u)
+ieq    IBEQ  0  pwl(0 {up * 100u} 100n 100u)
 
 *---- upper-rail start: bench switches on VTOP and VGON ------------------
 vhold  HOLD  0  pwl(0 {high} 101n {high} 102n 0)
@@ -46,6 +47,7 @@ set wr_vecnames
 
 * intended state: the operating point with the supply up
 alterparam high=0
+alterparam up=1
 reset
 op
 let vgon_target = v(xdut.vgon)
@@ -53,6 +55,7 @@ let vcm_target = (v(outp) + v(outn)) / 2
 echo "vgon_target_v = $&vgon_target"
 echo "vcm_target_v = $&vcm_target"
 
+alterparam up=0
 foreach run 0 1
   alterparam high=$run
   reset
