@@ -16,7 +16,7 @@ let voutd = v(outp) - v(outn)
 meas dc offset_v find v(diff) when voutd=0
 let offset_mv = offset_v * 1000
 echo "offset_mv = $&offset_mv"
-ac lin 1 100meg 100meg
+ac lin 3 90meg 110meg
 let gainac = mag(v(outp) - v(outn))
 meas ac gain find gainac at=100meg
 .endc

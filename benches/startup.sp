@@ -5,7 +5,8 @@
 * Both runs ramp VCC, IREF, the gain word and the input from 0 in 100 ns.
 * In run 1 (high=1) bench switches also hold VTOP and VGON at VCC until
 * 101 ns, so both loops must come down from the upper rail. Each run
-* ends with a 200 MHz tone, 10 mV peak in, to show the gain at code 7.
+* ends with a 200 MHz tone, 10 mV peak in from 1.1 us, whose gain is
+* compared with a small-signal run at the operating point.
 .include ../spice/vga.spice
 .param vicm=1.55 code=7 high=0 up=0
 * up=1 starts every ramp at its end value, for the operating point that gives the targets
@@ -14,7 +15,7 @@
 vcc    VCC    0  pwl(0 {up * vdd} 100n {vdd})
 vcceq  VCCEQ  0  pwl(0 {up * vdd} 100n {vdd})
 iref   VCC    IREF  pwl(0 {up * 100u} 100n 100u)
-vtone  TONE   0  dc 0 sin(0 10m 200meg 700n)
+vtone  TONE   0  dc 0 ac 1 sin(0 10m 200meg 1100n)
 bsp    SP     0  v = {vicm} * min(time / 100n + {up}, 1) + v(TONE) / 2
 bsn    SN     0  v = {vicm} * min(time / 100n + {up}, 1) - v(TONE) / 2
 rsp    SP     INP   50
@@ -54,12 +55,16 @@ let vgon_target = v(xdut.vgon)
 let vcm_target = (v(outp) + v(outn)) / 2
 echo "vgon_target_v = $&vgon_target"
 echo "vcm_target_v = $&vcm_target"
+ac lin 3 190meg 210meg
+let tone_gain = db(mag(v(outp) - v(outn)))
+let gain_target = tone_gain[1]
+echo "gain_target_db = $&gain_target"
 
 alterparam up=0
 foreach run 0 1
   alterparam high=$run
   reset
-  tran 50p 800n
+  tran 50p 1.2u
   let vcm = (v(outp) + v(outn)) / 2
   let vdiff = v(outp) - v(outn)
   let vgon = v(xdut.vgon)

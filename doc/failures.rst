@@ -61,3 +61,102 @@ near 10 GHz at code 0. The switch share was raised to 60 % of the branch (VGON r
 its on-resistance still tracks rppd) and the tails were cut to 3 x 25 um. Peaking at code 0 is
 still about 3.4 dB at typical; it comes from the tail drain capacitance behind Re(0) and from the
 correction loop, whose damping is lowest at code 0. It is open.
+
+1.7 Full correction costs bandwidth
+-----------------------------------
+The correction path (sense, replica diodes, converter loop, gate follower, tails) settles in
+about 8 GHz, and at code 7 the correction carries about a third of the gain (dVbe is half of the
+input). With the correction trimmed to full cancellation at code 7 the bandwidth fell to 5.4 to
+5.7 GHz at typical; narrower or wider tails, a smaller loop PMOS, more driver current and a
+switched capacitor across the replica branches moved it by 0.3 GHz at most. The correction is
+therefore set to 85 % at code 7 (replica switches 1.3 times their scaled width), which gives
+6.2 GHz at typical, and the remaining 15 % is trimmed into the ladder per code. The hot corners
+lose 0.7 to 1.3 dB at code 7 with this setting; that is open (gain_code).
+
+1.8 Converter loop gain is low
+------------------------------
+The converter loop was meant to hold the converter current with a high loop gain. The loop PMOS
+sits at 0.5 V of Vsd, near triode, so the loop gain is only 1.2 at code 7 and 2.8 at code 0
+(Tian probe in a trial netlist at typical). The converter therefore keeps 11 % of the replica
+current at code 7, and that share moves with temperature. It is trimmed at typical; a cascoded
+or taller loop source is the fix still to come.
+
+2. vga_bias
+===========
+
+The failures below were met on the block bench benches/blocks/bias_stb.sp.
+
+2.1 Replica amplifier in triode at slow_hot
+-------------------------------------------
+A short-channel five-transistor amplifier with a common-source stage left 0.1 to 0.3 mV of
+systematic error, and at slow_hot with 1.60 V in its pull-up went into triode at VGON = 2.18 V.
+Loop gain fell to 25 dB and the on-resistance error to 1.3 %. Fix: a long-channel input pair
+with degenerated loads and a second stage at the same current density.
+
+2.2 Offset of the replica amplifier
+-----------------------------------
+Small devices gave 1.3 mV of offset sigma against a 25 mV switch drop, about 5 % of
+on-resistance. The pair is now 320/5 um with 4 um wide rppd degeneration (1 um wide resistors
+alone gave 1.2 % from sheet mismatch) and long-channel feeds, about 1.3 % sigma in all.
+
+2.3 Loads and degeneration out of range
+---------------------------------------
+Long-channel loads lifted the mirror node to 1.5 V and pushed the input pair into triode at the
+slow corners (25 to 70 % error), and a doubled tail without scaled degeneration gave 200 to 400 %.
+The loads are wide with 0.2 V of rppd degeneration, and resistor and second stage scale with the
+load current.
+
+2.4 Slow start from the upper rail
+----------------------------------
+With 1.35 pF of Miller compensation alone VGON overshot to VCC and took about 2 us to return.
+A 200 uA second stage, a 50 uA tail and a nulling resistor brought it to 0.5 to 0.8 us.
+
+3. vga_cmota
+============
+
+The failures below were met on the block bench benches/blocks/cmota_stb.sp.
+
+3.1 Offset from IREF x rppd drifts
+----------------------------------
+A 150 mV offset made as a mirrored reference current through rppd moves about 15 mV over the
+resistor corners, because IREF is constant and rppd is not. The offset is now a resistor ratio:
+the collector sense is divided by 31/34 against the input sense, 150 mV at 1.55 V in.
+
+3.2 VTOP is not a low pole in triode
+------------------------------------
+With the actuator in triode (17 to 45 ohm at 2.375 V) the VTOP pole sits at 120 to 300 MHz with
+30 pF, and one amplifier on the 4 pF actuator gate made the gate dominant. Fix: an integrating path
+through 3.5 pF from VTOP to the gate plus a proportional current into VTOP.
+
+3.3 Actuator Miller loop
+------------------------
+The actuator's own gate-drain capacitance formed a Miller loop, so a larger VTOP capacitor cut
+the margin (80 pF gave 51 degrees). An explicit 3.5 pF capacitor and 30 pF on VTOP fixed it.
+
+3.4 Loop gain lost at slow_hot
+------------------------------
+With the actuator gate near 0.6 V at slow_hot and 1.60 V in, the OTA outputs left saturation and
+the loop gain fell to 0.5 dB. The actuator was widened to 2000 um, which keeps its gate at 1.1 V
+or above.
+
+3.5 Slow slewing and a pole on the sense node
+---------------------------------------------
+A degenerated split-tail pair settled in 230 to 340 ns and turned tail mismatch into offset; an
+undegenerated pair with the 3.5 pF capacitor settles in 138 ns or less. Large pair gates on the
+sense node made a pole near 100 MHz and cost 20 degrees; the proportional pair was shrunk.
+
+4. Benches
+==========
+
+4.1 Start-up from the upper rail
+--------------------------------
+A run with VCC up from the start and VTOP and VGON set to VCC as initial conditions stopped with
+"timestep too small" 7 ps in, in a pair transistor whose other nodes started at 0 V. The second
+run now ramps the supply like the first and holds VTOP and VGON at VCC through bench switches
+until 101 ns.
+
+4.2 Start-up targets taken at zero supply
+-----------------------------------------
+The intended VGON and output common mode were first taken from an operating point of the ramped
+sources, which is at t = 0 with VCC at 0 V, so both targets read 0. The deck now runs that
+operating point with every ramp at its end value.

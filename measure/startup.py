@@ -10,19 +10,20 @@ import numpy as np
 from measure.common import MeasureError, folder_argument, main_guard, read_table, run_folder
 
 RAMP_END = 100e-9
-QUIET_END = 700e-9        # the tone starts here
-FINAL_FROM = 600e-9       # final values are the mean over 600 to 700 ns
+QUIET_END = 1100e-9       # the tone starts here
+FINAL_FROM = 1000e-9      # final values are the mean over 1000 to 1100 ns
 BAND = 0.010
-TONE = (720e-9, 800e-9)   # whole tone periods after its first cycles
+TONE = (1120e-9, 1200e-9) # whole tone periods after its first cycles
 TONE_PEAK_IN = 0.010
 TONE_HZ = 200e6
+TARGETS = ("vgon_target_v", "vcm_target_v", "gain_target_db")
 
 
 def settle_time(time, wave, start):
     """Time after start until wave stays within BAND of its final value."""
     final = wave[(time >= FINAL_FROM) & (time <= QUIET_END)]
     if final.size < 5:
-        raise MeasureError("too few points between 600 and 700 ns")
+        raise MeasureError("too few points between 1000 and 1100 ns")
     level = final.mean()
     window = time <= QUIET_END
     outside = np.nonzero(window & (np.abs(wave - level) > BAND))[0]
@@ -55,31 +56,32 @@ def one_run(path: Path, start: float):
     return max(settle_cm, settle_diff), vcm, vgon, gain_db
 
 
-def measure(folder: Path, targets: tuple[float, float]) -> list[tuple[str, float]]:
-    vgon_target, vcm_target = targets
+def measure(folder: Path, targets: tuple[float, float, float]) -> list[tuple[str, float]]:
+    vgon_target, vcm_target, gain_target = targets
     figures = []
     for run, start, tag in ((0, RAMP_END, ""), (1, RAMP_END, "_high")):
         settle, vcm, vgon, gain_db = one_run(folder / f"startup_run{run}.txt", start)
         figures += [(f"settle{tag}_ns", settle * 1e9),
                     (f"vgon_err{tag}_mv", abs(vgon - vgon_target) * 1e3),
                     (f"vcm_err{tag}_mv", abs(vcm - vcm_target) * 1e3),
-                    (f"gain_after{tag}_db", gain_db)]
+                    (f"gain_after{tag}_db", gain_db),
+                    (f"gain_after_err{tag}_db", abs(gain_db - gain_target))]
     return figures
 
 
-def targets_from_log(folder: Path) -> tuple[float, float]:
-    """The intended VGON and output common mode, echoed by the deck from its operating point."""
+def targets_from_log(folder: Path) -> tuple[float, float, float]:
+    """The intended VGON, output common mode and tone gain, echoed by the deck from its operating point."""
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: missing")
     found = {}
     for line in log.read_text(errors="replace").splitlines():
-        for name in ("vgon_target_v", "vcm_target_v"):
+        for name in TARGETS:
             if line.startswith(name + " = "):
                 found[name] = float(line.split("=")[1])
-    if len(found) != 2:
-        raise MeasureError(f"{log}: vgon_target_v or vcm_target_v not printed")
-    return found["vgon_target_v"], found["vcm_target_v"]
+    if len(found) != len(TARGETS):
+        raise MeasureError(f"{log}: " + ", ".join(name for name in TARGETS if name not in found) + " not printed")
+    return tuple(found[name] for name in TARGETS)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -8,13 +8,14 @@ from measure.common import MeasureError
 from measure.startup import measure, targets_from_log
 
 STEP = 0.5e-9
-TIME = np.arange(0, 800e-9 + STEP / 2, STEP)
+TIME = np.arange(0, 1200e-9 + STEP / 2, STEP)
+TONE_START = 1100e-9
 
 
 def wave(final, start, tau, jump, tone_peak=0.0):
-    """final + jump * exp(-(t - start) / tau) after start, jump before it, plus a 200 MHz tone from 700 ns."""
+    """final + jump * exp(-(t - start) / tau) after start, jump before it, plus a 200 MHz tone from 1.1 us."""
     settling = np.where(TIME < start, final + jump, final + jump * np.exp(-(TIME - start) / tau))
-    tone = np.where(TIME >= 700e-9, tone_peak * np.sin(2 * np.pi * 200e6 * (TIME - 700e-9)), 0.0)
+    tone = np.where(TIME >= TONE_START, tone_peak * np.sin(2 * np.pi * 200e6 * (TIME - TONE_START)), 0.0)
     return settling + tone
 
 
@@ -33,30 +34,33 @@ def settle(start, tau, jump):
 def test_known_settling(case_dir, write_table):
     write_run(case_dir, write_table, 0, 100e-9, 30e-9, 10e-9)
     write_run(case_dir, write_table, 1, 100e-9, 5e-9, 40e-9, gain_db=12.0)
-    figures = dict(measure(case_dir, (2.0, 0.85)))
+    figures = dict(measure(case_dir, (2.0, 0.85, 14.0)))
     assert figures["settle_ns"] == pytest.approx(settle(100e-9, 30e-9, 0.8) * 1e9, abs=1.0)
     assert figures["settle_high_ns"] == pytest.approx(settle(0, 40e-9, 0.3) * 1e9, abs=1.0)
     assert figures["gain_after_db"] == pytest.approx(14.0, abs=0.05)
     assert figures["gain_after_high_db"] == pytest.approx(12.0, abs=0.05)
     assert figures["vgon_err_mv"] == pytest.approx(0.0, abs=0.5)
+    assert figures["gain_after_err_db"] == pytest.approx(0.0, abs=0.05)
+    assert figures["gain_after_err_high_db"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_stuck_loop_shows(case_dir, write_table):
     # a VGON stuck low and an output common mode off by 50 mV both settle, and both must show
     write_run(case_dir, write_table, 0, 100e-9, 30e-9, 10e-9, vgon=0.1, vcm=0.80, gain_db=0.5)
     write_run(case_dir, write_table, 1, 100e-9, 30e-9, 10e-9)
-    figures = dict(measure(case_dir, (2.0, 0.85)))
+    figures = dict(measure(case_dir, (2.0, 0.85, 14.0)))
     assert figures["vgon_err_mv"] == pytest.approx(1900, abs=1)
     assert figures["vcm_err_mv"] == pytest.approx(50, abs=1)
     assert figures["gain_after_db"] == pytest.approx(0.5, abs=0.05)
+    assert figures["gain_after_err_db"] == pytest.approx(13.5, abs=0.05)
     assert figures["vgon_err_high_mv"] == pytest.approx(0, abs=0.5)
 
 
 def test_never_settles_fails(case_dir, write_table):
-    write_run(case_dir, write_table, 0, 100e-9, 300e-9, 10e-9)
+    write_run(case_dir, write_table, 0, 100e-9, 1e-6, 10e-9)
     write_run(case_dir, write_table, 1, 100e-9, 30e-9, 10e-9)
     with pytest.raises(MeasureError, match="outside the 10 mV band"):
-        measure(case_dir, (2.0, 0.85))
+        measure(case_dir, (2.0, 0.85, 14.0))
 
 
 def test_missing_column_fails(case_dir, write_table):
@@ -64,7 +68,7 @@ def test_missing_column_fails(case_dir, write_table):
                 [TIME, TIME * 0, TIME * 0, TIME * 0])
     write_run(case_dir, write_table, 1, 100e-9, 30e-9, 10e-9)
     with pytest.raises(MeasureError):
-        measure(case_dir, (2.0, 0.85))
+        measure(case_dir, (2.0, 0.85, 14.0))
 
 
 def test_short_record_fails(case_dir, write_table):
@@ -74,12 +78,12 @@ def test_short_record_fails(case_dir, write_table):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(MeasureError, match="record ends"):
-        measure(case_dir, (2.0, 0.85))
+        measure(case_dir, (2.0, 0.85, 14.0))
 
 
-def test_targets_need_both_lines(case_dir):
-    (case_dir / "run.log").write_text("vgon_target_v = 2.01\n")
-    with pytest.raises(MeasureError, match="not printed"):
-        targets_from_log(case_dir)
+def test_targets_need_every_line(case_dir):
     (case_dir / "run.log").write_text("vgon_target_v = 2.01\nvcm_target_v = 0.86\n")
-    assert targets_from_log(case_dir) == (2.01, 0.86)
+    with pytest.raises(MeasureError, match="gain_target_db not printed"):
+        targets_from_log(case_dir)
+    (case_dir / "run.log").write_text("vgon_target_v = 2.01\nvcm_target_v = 0.86\ngain_target_db = 13.9\n")
+    assert targets_from_log(case_dir) == (2.01, 0.86, 13.9)

@@ -6,7 +6,7 @@
 
 Reads spice/vga.spice and the cell netlists in build/netlist, walks the hierarchy below the bench's
 instance xdut, and writes benches/op_probes.inc with one .save card a device. Run it after a
-schematic changes: python3 tools/op_probes.py
+schematic changes: python3 tools/op_probes.py [NETLIST_FOLDER] [OUTPUT]
 """
 
 import re
@@ -57,6 +57,7 @@ def probes(netlist_folder):
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "netlist"
+    output = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "benches" / "op_probes.inc"
     npn, tails = probes(folder)
     if not npn or not tails:
         sys.exit("op_probes: no npn13G2 or no tail found; build the netlists first")
@@ -66,7 +67,7 @@ def main():
              f"* {len(npn)} npn13G2 (intrinsic vbe and vbc), {len(tails)} tail fingers (vds, vdss)"]
     lines += [f".save @{device}[vbe] @{device}[vbc]" for device in npn]
     lines += [f".save @{device}[vds] @{device}[vdss]" for device in tails]
-    (ROOT / "benches" / "op_probes.inc").write_text("\n".join(lines) + "\n")
+    output.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------
+# test_generated.py  Generated files equal their generators' output
+# ------------------------------------------------------------
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+SCHEMATICS = [("tools/vga_core_sch.py", "xschem/vga_core.sch"),
+              ("tools/vga_buf_sch.py", "xschem/vga_buf.sch"),
+              ("tools/eq_in_sch.py", "xschem/eq_in.sch")]
+
+
+@pytest.mark.parametrize("generator, committed", SCHEMATICS)
+def test_schematic_is_current(case_dir, generator, committed):
+    fresh = case_dir / "fresh.sch"
+    subprocess.run([sys.executable, str(ROOT / generator), str(fresh)], check=True, cwd=ROOT)
+    assert fresh.read_text() == (ROOT / committed).read_text(), f"rerun {generator}"
+
+
+def test_op_probes_are_current(case_dir):
+    netlists = ROOT / "build" / "netlist"
+    assert (netlists / "vga_core.spice").is_file(), "build the netlists first (make netlist)"
+    fresh = case_dir / "op_probes.inc"
+    subprocess.run([sys.executable, str(ROOT / "tools" / "op_probes.py"), str(netlists), str(fresh)],
+                   check=True, cwd=ROOT)
+    assert fresh.read_text() == (ROOT / "benches" / "op_probes.inc").read_text(), "rerun tools/op_probes.py"
+
+
+def instances(text, names):
+    """Instance name -> (nodes, cell) for the named subcircuit instances of a SPICE text."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = ([word.upper() for word in words[1:-1]], words[-1].lower())
+    return found
+
+
+def test_stb_wiring_follows_the_top_level():
+    top = (ROOT / "spice" / "vga.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt vga .*?^\.ends vga", top)[0]
+    names = {"xbias", "xcore", "xcm", "xbuf", "xwires"}
+    product = instances(body, names)
+    bench = instances((ROOT / "benches" / "stb.sp").read_text(), names)
+    assert set(product) == names and set(bench) == names
+
+    # the bench names VEE 0 and breaks the two loops, nothing else
+    renamed = {"0": "VEE", "VTOPDRIVE": "VTOP", "VGSENSE": "VGON"}
+    for name in names:
+        nodes, cell = bench[name]
+        assert cell == product[name][1]
+        assert [renamed.get(node, node) for node in nodes] == product[name][0], name
