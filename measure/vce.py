@@ -56,8 +56,10 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def device_figures(vectors: dict[str, np.ndarray], source: str):
-    """(largest vce, device), (smallest vce, device), (smallest tail margin, device) of one record."""
+def device_figures(vectors: dict[str, np.ndarray], source: str, table: dict | None = None):
+    """(largest vce, device), (smallest vce, device), (smallest tail margin, device) of one record.
+
+    table, where given, collects each npn13G2's least and largest vce over the records."""
     junctions, tails = {}, {}
     for name, values in vectors.items():
         if match := DEVICE.match(name):
@@ -73,6 +75,9 @@ def device_figures(vectors: dict[str, np.ndarray], source: str):
         if set(pair) != {"vbe", "vbc"}:
             raise MeasureError(f"{source}: {device} lacks vbe or vbc")
         vce = pair["vbe"] - pair["vbc"]
+        if table is not None:
+            least, largest = table.get(device, (math.inf, -math.inf))
+            table[device] = (min(least, float(vce.min())), max(largest, float(vce.max())))
         highest = max(highest, (float(vce.max()), device))
         lowest = min(lowest, (float(vce.min()), device))
     for device, pair in tails.items():
@@ -85,9 +90,9 @@ def device_figures(vectors: dict[str, np.ndarray], source: str):
 def measure(folder: Path, codes=range(8), swings=(0, 7)) -> list[tuple[str, float]]:
     records = [(f"op_code{code}.raw", "quiescent", code) for code in codes]
     records += [(f"tran_code{code}.raw", "swing", code) for code in swings]
-    figures, worst = [], {}
+    figures, worst, table = [], {}, {}
     for name, kind, code in records:
-        highest, lowest, margin = device_figures(read_raw(folder / name), name)
+        highest, lowest, margin = device_figures(read_raw(folder / name), name, table)
         for key, entry, pick in (("vce_max_v", highest, max), ("vce_min_v", lowest, min),
                                  ("tail_margin_v", margin, min)):
             worst[key] = pick(worst.get(key, entry), entry)
@@ -95,6 +100,10 @@ def measure(folder: Path, codes=range(8), swings=(0, 7)) -> list[tuple[str, floa
             worst["vce_max_quiescent_v"] = max(worst.get("vce_max_quiescent_v", highest), highest)
         else:
             figures.append((f"vce_max_swing_{code}_v", highest[0]))
+    # every npn13G2's least and largest Vce, for the review, beside the figures
+    lines = [f"{'device':<48} {'least_vce_v':>12} {'largest_vce_v':>14}"]
+    lines += [f"{device:<48} {least:>12.4f} {largest:>14.4f}" for device, (least, largest) in sorted(table.items())]
+    (folder / "vce_table.txt").write_text("\n".join(lines) + "\n")
     for key in ("vce_max_v", "vce_max_quiescent_v", "vce_min_v", "tail_margin_v"):
         figures.append((key, worst[key][0]))
         print(f"* {key} set by {worst[key][1]}", file=sys.stderr)

@@ -114,3 +114,12 @@ def test_truncated_file_fails(case_dir):
     path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
     with pytest.raises(MeasureError, match="numbers"):
         measure(case_dir)
+
+
+def test_table_of_every_device(case_dir):
+    fill(case_dir, lambda code: record(1.0 + 0.01 * code, 1.2, (0.3, 0.3)),
+         lambda code: record(np.array([0.7, 1.3]), np.array([1.1, 1.25]), (np.full(2, 0.3), np.full(2, 0.3))))
+    measure(case_dir)
+    rows = {line.split()[0]: line.split()[1:] for line in (case_dir / "vce_table.txt").read_text().splitlines()[1:]}
+    assert [float(value) for value in rows[PAIR]] == pytest.approx([0.7, 1.3])
+    assert [float(value) for value in rows[FOLLOWER]] == pytest.approx([1.1, 1.25])
