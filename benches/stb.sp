@@ -5,32 +5,14 @@
 * The cells are joined exactly as in spice/vga.spice, except that each
 * loop passes through a Tian probe: VTOP between vga_cmota and its loads,
 * and the gate rail between the VGON driver and the replica switch gate.
-* tests/test_netlists.py checks that the wiring stays equal to vga.spice.
+* tests/test_generated.py checks that the wiring stays equal to vga.spice.
 .include ../spice/vga.spice
 .param vicm=1.55 code=0
 
-*---- supplies, reference, source, gain word -----------------------------
-vcc    VCC    0  {vdd}
-vcceq  VCCEQ  0  {vdd}
-iref   VCC    IREF  100u
+*---- supplies, reference, source impedance, gain word ------------------
+.include sources.inc
 vsp    SP     0  dc {vicm}
 vsn    SN     0  dc {vicm}
-rsp    SP     INP   50
-rsn    SN     INN   50
-vg0    GD0  0  {code > 0.5 ? vdd : 0}
-vg1    GD1  0  {code > 1.5 ? vdd : 0}
-vg2    GD2  0  {code > 2.5 ? vdd : 0}
-vg3    GD3  0  {code > 3.5 ? vdd : 0}
-vg4    GD4  0  {code > 4.5 ? vdd : 0}
-vg5    GD5  0  {code > 5.5 ? vdd : 0}
-vg6    GD6  0  {code > 6.5 ? vdd : 0}
-rg0    GD0  G0  1k
-rg1    GD1  G1  1k
-rg2    GD2  G2  1k
-rg3    GD3  G3  1k
-rg4    GD4  G4  1k
-rg5    GD5  G5  1k
-rg6    GD6  G6  1k
 
 *---- amplifier, as in vga.spice but for the probes ----------------------
 xbias  VCC 0 IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE            vga_bias

@@ -118,9 +118,11 @@ The table below lists every finding with its current state.
      - The VGON replica cannot follow the emitter voltage of the real switches, so code-7 gain
        moves 0.1 to 0.2 dB across the input common-mode range.
      - risks gain_code
-     - Fixed. vga_bias has INP and INN ports; an npn13G2 unit at the pair's density follows their
-       average, and the reference switch sits on that copy of the emitter common mode. Own rows
-       hold the gain and step errors at 1.50 and 1.60 V in.
+     - Partly fixed, still open and listed. vga_bias has INP and INN ports; an npn13G2 unit at the
+       pair's density follows their average, and the reference switch sits on that copy of the
+       emitter common mode. The code-7 gain still moves 0.3 to 0.4 dB across 1.50 to 1.60 V at
+       typ, because the correction's replica ladder sits at VCC less two Vbe and does not follow
+       the input. Own rows hold the gain and step errors at 1.50 and 1.60 V in.
      - ac (gain_code_input_cm, gain_step_input_cm)
 
 3. Runs not made yet

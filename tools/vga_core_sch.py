@@ -36,8 +36,9 @@ DRIVER_NX = 4             # gate-driver follower emitters
 DRIVER_SINK_UNITS = 10    # NB_CORE units, 100 uA each
 SWITCH_SHARE = 0.6        # switch on-resistance as a share of its branch
 REFERENCE_SWITCH = (10.0, 600.0)   # vga_bias holds w = 10 um at 600 ohm
-# Calibration at typical: the replica switches sit 0.13 V higher than the main ones (body effect),
-# and the converter loop keeps about 11 % of the replica current at code 7, so both are trimmed here.
+# The replica switches sit 0.13 V above the main ones (body effect) and the converter loop keeps
+# part of the replica current. These scales set the correction to 85 % of full cancellation at
+# code 7, typical, because the last 15 % cost 0.7 GHz of bandwidth.
 REPLICA_SWITCH_SCALE = 1.3
 REPLICA_RESISTOR_SCALE = 0.75
 # Per-code trim of the summed ladder conductance, written by tools/trim_ladder.py from a typical ac run
@@ -82,7 +83,7 @@ def draw(path):
         sheet.section(f"correction loop side {side}")
         for unit in range(CONVERTER_UNITS):
             sheet.npn(f"Qc{side}_{unit}", f"Y{side}", f"S{side}", f"EC{side}",
-                      comment="converter, held at 1 mA by the loop" if unit == 0 else "")
+                      comment="converter, 1 mA set by the loop" if unit == 0 else "")
         sheet.npn(f"Qf{side}", f"FD{side}", f"Y{side}", f"GT{side}", nx=DRIVER_NX, comment="gate driver into the tail gates")
         width, length = rppd_size(DRIVER_FEED_OHM)
         sheet.rppd(f"Rfd{side}", "VCC", f"FD{side}", width, length, comment="drops 0.3 V, Vce under 1.5 V")

@@ -177,7 +177,7 @@ C {lab_pin.sym} 20 1970 0 1 {name=l113 lab=Y1}
 C {lab_pin.sym} -20 2000 0 0 {name=l114 lab=S1}
 C {lab_pin.sym} 20 2030 0 1 {name=l115 lab=EC1}
 C {lab_pin.sym} 20 2000 0 1 {name=l116 lab=VEE}
-T {converter, held at 1 mA by the loop} 45 2040 0 0 0.2 0.2 {}
+T {converter, 1 mA set by the loop} 45 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 2000 0 0 {name=Qc1_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 1970 0 1 {name=l117 lab=Y1}
 C {lab_pin.sym} 400 2000 0 0 {name=l118 lab=S1}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 20 2570 0 1 {name=l159 lab=Y2}
 C {lab_pin.sym} -20 2600 0 0 {name=l160 lab=S2}
 C {lab_pin.sym} 20 2630 0 1 {name=l161 lab=EC2}
 C {lab_pin.sym} 20 2600 0 1 {name=l162 lab=VEE}
-T {converter, held at 1 mA by the loop} 45 2640 0 0 0.2 0.2 {}
+T {converter, 1 mA set by the loop} 45 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 2600 0 0 {name=Qc2_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 2570 0 1 {name=l163 lab=Y2}
 C {lab_pin.sym} 400 2600 0 0 {name=l164 lab=S2}

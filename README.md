@@ -43,7 +43,7 @@ sensed where the switches are and the stability bench can break the loop at a po
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/drystep.toml` on 2026-12-20 (488 s on 8 cores).
+The figures below come from `signoff run signoff/drystep.toml` on 2026-12-20, as run by `.ci/run`.
 Every figure is from the transistor-level schematic, with estimated wire loads and no layout.
 "Worst" is the worst corner of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch
 are 40 fixed-seed mismatch samples at typ.
@@ -75,9 +75,9 @@ The project's own rows are listed below, from the same run.
 | startup_vgon, startup_vgon_high | at most 20 mV | 0.01 mV | 4.3 mV (slow_hot) | met |
 | startup_cm | at most 20 mV | 0.0004 mV | 0.001 mV (fast) | met |
 | startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.011 dB (slow_hot) | met |
-| gain_code_input_cm | at most 0.3 dB | 0.27 dB | 1.46 dB (slow_hot, 1.50 V in) | pending |
-| gain_step_input_cm | at most 0.3 dB | | 0.302 dB (slow_hot, 1.50 V in) | pending |
-| tail_margin | at least 0 V | 0.150 V | 0.135 V (fast) | met |
+| gain_code_input_cm | at most 0.3 dB | 0.38 dB (1.50 V in) | 1.46 dB (slow_hot, 1.50 V in) | pending |
+| gain_step_input_cm | at most 0.3 dB | 0.096 dB (1.50 V in) | 0.302 dB (slow_hot, 1.50 V in) | pending |
+| tail_margin | at least 0 V | 0.150 V | 0.140 V (fast) | met |
 
 Peaking at code 0 is 2.5 dB at typ and 3.4 dB at fast_cold; codes 3 to 7 have none. Every row
 that is not met stands in `signoff/pending` with its reason, which CI prints. The design failures
@@ -107,7 +107,7 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` took 9 minutes on 8 cores on 2026-12-20.
+A full `.ci/run` in a fresh clone with an empty HOME took 468 s (under 8 minutes) on 8 cores on 2026-12-20.
 
 ## 4. Files
 
