@@ -26,8 +26,8 @@ def write_run(folder, write_table, run, start, tau_cm, tau_diff, gain_db=14.0, v
                  wave(vgon, start, 20e-9, -2.0), wave(2.1, start, 20e-9, -2.1)])
 
 
-def settle(start, tau, jump):
-    """Time after start until |jump| exp(-t / tau) falls to 10 mV."""
+def settle(tau, jump):
+    """Time after the decay starts until |jump| exp(-t / tau) falls to 10 mV."""
     return tau * np.log(abs(jump) / 0.010)
 
 
@@ -35,8 +35,8 @@ def test_known_settling(case_dir, write_table):
     write_run(case_dir, write_table, 0, 100e-9, 30e-9, 10e-9)
     write_run(case_dir, write_table, 1, 100e-9, 5e-9, 40e-9, gain_db=12.0)
     figures = dict(measure(case_dir, (2.0, 0.85, 14.0)))
-    assert figures["settle_ns"] == pytest.approx(settle(100e-9, 30e-9, 0.8) * 1e9, abs=1.0)
-    assert figures["settle_high_ns"] == pytest.approx(settle(0, 40e-9, 0.3) * 1e9, abs=1.0)
+    assert figures["settle_ns"] == pytest.approx(settle(30e-9, 0.8) * 1e9, abs=1.0)
+    assert figures["settle_high_ns"] == pytest.approx(settle(40e-9, 0.3) * 1e9, abs=1.0)
     assert figures["gain_after_db"] == pytest.approx(14.0, abs=0.05)
     assert figures["gain_after_high_db"] == pytest.approx(12.0, abs=0.05)
     assert figures["vgon_err_mv"] == pytest.approx(0.0, abs=0.5)

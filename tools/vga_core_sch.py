@@ -26,9 +26,8 @@ DEGENERATION_OHM = 259.0  # Re at code 0, for 0 dB through the buffer
 PAIR_UNITS = 10           # main units a side, 0.25 mA each
 SENSE_UNITS = 2           # sense units a side, f = 2/12
 CONVERTER_UNITS = 4       # converter units a side, 1 mA together
-TAIL_FINGERS = 3          # tail devices a side; the replica tail is one more of the same
+TAIL_FINGERS = 3          # tail devices a side; the replica tail is one more, and the replica ladder is this many times the main one
 TAIL_WIDTH = 20.0         # um, l = 0.45 um; narrow to keep the emitters light
-REPLICA_RATIO = 3         # replica ladder = TAIL_FINGERS x main ladder
 LOOP_PMOS_WIDTH = 40.0    # um, carries the loop current, tail / TAIL_FINGERS
 LOOP_MIRROR_WIDTH = 6.0   # um, diode of the loop-current mirror at 0.2 mA
 DRIVER_FEED_OHM = 300.0   # collector feed of the gate drivers
@@ -108,7 +107,7 @@ def draw(path):
     sheet.section("degeneration ladder and replica")
     width, length = rppd_size(base)
     sheet.rppd("Re0", "E1", "E2", width, length, comment=f"Re code 0, {base:.0f} ohm")
-    width, length = rppd_size(base * REPLICA_RATIO * REPLICA_RESISTOR_SCALE)
+    width, length = rppd_size(base * TAIL_FINGERS * REPLICA_RESISTOR_SCALE)
     sheet.rppd("Rr0", "EC1", "EC2", width, length, comment="replica, 3 x")
     for code, branch in enumerate(branches, 1):
         switch = SWITCH_SHARE * branch
@@ -120,11 +119,11 @@ def draw(path):
         sheet.rppd(f"Rb{code}", f"LB{code}", "E2", width, length)
         sheet.nmos(f"Ms{code}", f"LA{code}", f"SW{code}", f"LB{code}", round(switch_width, 2), 0.45, fingers,
                    comment=f"switch {switch:.0f} ohm at VGON")
-        replica_half = half * REPLICA_RATIO * REPLICA_RESISTOR_SCALE
+        replica_half = half * TAIL_FINGERS * REPLICA_RESISTOR_SCALE
         width, length = rppd_size(replica_half)
         sheet.rppd(f"Rra{code}", "EC1", f"RA{code}", width, length, comment="replica branch, 3 x")
         sheet.rppd(f"Rrb{code}", f"RB{code}", "EC2", width, length)
-        replica_width = switch_width / REPLICA_RATIO * REPLICA_SWITCH_SCALE
+        replica_width = switch_width / TAIL_FINGERS * REPLICA_SWITCH_SCALE
         sheet.nmos(f"Mrs{code}", f"RA{code}", f"SW{code}", f"RB{code}", round(replica_width, 2), 0.45,
                    max(1, round(replica_width / 5)), comment="replica switch")
 
