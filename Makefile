@@ -28,15 +28,16 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
+	xschem -n -s -q -x --tcl 'set undo_type memory; set bus_replacement_char {__}' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # ---- tests and sign-off ------------------------------------------------------------
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout
 	$(SIGNOFF) run signoff/drystep.toml
+	$(SIGNOFF) run signoff/core.toml
 
 check: test signoff pending
 
@@ -58,4 +59,6 @@ mismatch: setup netlist
 	$(SIGNOFF) sim signoff/drystep.toml mm --corner typ --samples 40
 
 clean:
-	rm -rf build/netlist build/signoff build/bench
+	rm -rf build/netlist build/signoff build/bench build/layout build/crossings
+
+include layout/layout.mk benches/crossings/crossings.mk

@@ -1,6 +1,6 @@
 * drystep-vga op: collector-emitter voltage of every npn13G2, tail margin
 *----------------------------------------------------------------------
-* op.sp  Quiescent point at every code, full swing at codes 0 and 7
+* op.sp  Quiescent point at every code, full-scale steps at codes 0 and 7
 *----------------------------------------------------------------------
 .include ../spice/vga.spice
 .include fixture.inc
@@ -10,9 +10,10 @@
 * 800 mVppd at the output: the input peak is 0.4 V over the nominal gain
 .param amplitude={swing * 0.4 / pwr(10, code / 10)}
 
-vsine  SINE  0  dc 0 sin(0 1 500meg)
-bsp    SP    0  v = {vicm} + {amplitude} / 2 * v(SINE)
-bsn    SN    0  v = {vicm} - {amplitude} / 2 * v(SINE)
+* full-scale steps with 25 ps edges, so that ringing adds to the peaks
+vstep  STEP  0  pwl(0 -1 0.5n -1 0.525n 1 2.5n 1 2.525n -1 4.5n -1 4.525n 1 6n 1)
+bsp    SP    0  v = {vicm} + {amplitude} / 2 * v(STEP)
+bsn    SN    0  v = {vicm} - {amplitude} / 2 * v(STEP)
 
 .control
 set filetype=ascii
@@ -29,6 +30,12 @@ foreach c 0 7
   reset
   tran 5p 6n
   write tran_code{$c}.raw
+  let vdiff = v(outp) - v(outn)
+  meas tran low$c find vdiff at=0.45n
+  meas tran high$c max vdiff from=0.5n to=2.5n
+  meas tran settled$c find vdiff at=2.45n
+  let overshoot = 100 * (high$c - settled$c) / (settled$c - low$c)
+  echo "overshoot_pct_$c = $&overshoot"
 end
 .endc
 .end

@@ -1,10 +1,12 @@
-* drystep-vga stb: common-mode loop and VGON replica loop, Tian probes
+* drystep-vga stb: common-mode, VGON replica and converter loops, Tian probes
 *----------------------------------------------------------------------
-* stb.sp  Loop gain and phase margin of the two feedback loops
+* stb.sp  Loop gain and phase margin of the three feedback loops
 *----------------------------------------------------------------------
 * The cells are joined exactly as in spice/vga.spice, except that each
 * loop passes through a Tian probe: VTOP between vga_cmota and its loads,
-* and the gate rail between the VGON driver and the replica switch gate.
+* the gate rail between the VGON driver and the replica switch gate, and
+* the correction's converter loop between the tail-gate driver and the
+* replica tail gate of side 1 (side 2 closed).
 * tests/test_generated.py checks that the wiring stays equal to vga.spice.
 .include ../spice/vga.spice
 .param vicm=1.55 code=0
@@ -16,7 +18,7 @@ vsn    SN     0  dc {vicm}
 
 *---- amplifier, as in vga.spice but for the probes ----------------------
 xbias  VCC 0 IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE            vga_bias
-xcore  VCC 0 INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6       vga_core
+xcore  VCC 0 INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6 GT1 GT2 GR1 GR2  vga_core
 xcm    VCC 0 INP INN CP CN NB_OTA VTOPDRIVE                             vga_cmota
 xbuf   VCC 0 CP CN OUTP OUTN VTOP NB_BUF                                vga_buf
 xwires INP INN CP CN OUTP OUTN VTOP VGON 0                              vga_wires
@@ -26,6 +28,9 @@ vcmloop   VTOP     VTOPDRIVE  dc 0 ac 0
 icmloop   0        VTOP       dc 0 ac 0
 vrploop   VGSENSE  VGON       dc 0 ac 0
 irploop   0        VGSENSE    dc 0 ac 0
+vcvloop   GR1      GT1        dc 0 ac 0
+icvloop   0        GR1        dc 0 ac 0
+vcvside2  GR2      GT2        dc 0
 
 *---- load ----------------------------------------------------------------
 xeq    VCCEQ 0 OUTP OUTN IBEQ  eq_in
@@ -84,6 +89,32 @@ foreach c 0 7
   echo "replica_pm_deg = $&rpm"
   echo "replica_ugf_hz = $&rp_ugf"
   alter irploop acmag=0
+
+  * converter loop of the correction, side 1 broken at the replica tail gate
+  alter vcvloop acmag=1
+  alter icvloop acmag=0
+  ac dec 40 1e5 2e11
+  let vdrive = v(gt1)
+  let vload = v(gr1)
+  set voltage_run = $curplot
+  alter vcvloop acmag=0
+  alter icvloop acmag=1
+  ac dec 40 1e5 2e11
+  let idrive = i(vcvloop)
+  let tv = -{$voltage_run}.vdrive / {$voltage_run}.vload
+  let ti = idrive / (1 - idrive)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopmag = mag(loop)
+  let loopphase = cph(loop) * 180 / pi
+  meas ac cv_ugf when loopmag=1 fall=1
+  meas ac cv_phase find loopphase at=cv_ugf
+  meas ac cv_dc find loopmag at=1e5
+  let cvpm = 180 + cv_phase
+  let cvdb = db(cv_dc)
+  echo "converter_pm_deg = $&cvpm"
+  echo "converter_ugf_hz = $&cv_ugf"
+  echo "converter_loop_gain_db = $&cvdb"
+  alter icvloop acmag=0
 end
 .endc
 .end

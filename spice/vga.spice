@@ -24,7 +24,7 @@ Cvgon  VGON  VEE  25f
 *---- amplifier ---------------------------------------------------------
 .subckt vga VCC VEE INP INN OUTP OUTN G0 G1 G2 G3 G4 G5 G6 IREF
 xbias  VCC VEE IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGON          vga_bias
-xcore  VCC VEE INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6  vga_core
+xcore  VCC VEE INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6 GT1 GT2 GT1 GT2  vga_core
 xcm    VCC VEE INP INN CP CN NB_OTA VTOP                             vga_cmota
 xbuf   VCC VEE CP CN OUTP OUTN VTOP NB_BUF                           vga_buf
 xwires INP INN CP CN OUTP OUTN VTOP VGON VEE                         vga_wires

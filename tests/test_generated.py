@@ -9,8 +9,7 @@ import pytest
 
 from conftest import ROOT
 
-SCHEMATICS = [("tools/vga_core_sch.py", "xschem/vga_core.sch"),
-              ("tools/vga_buf_sch.py", "xschem/vga_buf.sch"),
+SCHEMATICS = [("tools/vga_buf_sch.py", "xschem/vga_buf.sch"),
               ("tools/eq_in_sch.py", "xschem/eq_in.sch")]
 
 
@@ -19,6 +18,13 @@ def test_schematic_is_current(case_dir, generator, committed):
     fresh = case_dir / "fresh.sch"
     subprocess.run([sys.executable, str(ROOT / generator), str(fresh)], check=True, cwd=ROOT)
     assert fresh.read_text() == (ROOT / committed).read_text(), f"rerun {generator}"
+
+
+def test_core_sizes_are_current(case_dir):
+    # the core is drawn in xschem and its sizing script only sets values: a current drawing stays as it is
+    sized = case_dir / "vga_core.sch"
+    subprocess.run([sys.executable, str(ROOT / "tools" / "vga_core_sch.py"), str(sized)], check=True, cwd=ROOT)
+    assert sized.read_text() == (ROOT / "xschem" / "vga_core.sch").read_text(), "rerun tools/vga_core_sch.py"
 
 
 def test_op_probes_are_current(case_dir):
@@ -48,8 +54,8 @@ def test_stb_wiring_follows_the_top_level():
     bench = instances((ROOT / "benches" / "stb.sp").read_text(), names)
     assert set(product) == names and set(bench) == names
 
-    # the bench names VEE 0 and breaks the two loops, nothing else
-    renamed = {"0": "VEE", "VTOPDRIVE": "VTOP", "VGSENSE": "VGON"}
+    # the bench names VEE 0 and breaks the loops, nothing else
+    renamed = {"0": "VEE", "VTOPDRIVE": "VTOP", "VGSENSE": "VGON", "GR1": "GT1", "GR2": "GT2"}
     for name in names:
         nodes, cell = bench[name]
         assert cell == product[name][1]

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["vga_bias", "vga_core", "vga_cmota", "vga_buf"]
-TAIL = re.compile(r"xmt\d_\d+$")
+TAIL = re.compile(r"xmt\d_\d+_?$")
 
 
 def subcircuits(text):

@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------
-# vga_core_sch.py  Sizes and draws the vga_core schematic
+# vga_core_sch.py  Sets the device sizes of vga_core
 # ------------------------------------------------------------
-"""Writes xschem/vga_core.sch from the ladder equations and the sizes below.
+"""Sets the sizes in the drawn xschem/vga_core.sch from the ladder equations and the sizes below.
 
-Run from the project root: python3 tools/vga_core_sch.py
+Reads the drawing, sets w, l, ng and Nx of its named instances and the width of each arrayed unit
+group (Qm1[11:0] for twelve units), and writes it back, or to OUT.sch; nothing else changes.
+NAME=VALUE arguments override the sizes below, for trial runs written elsewhere.
+
+Run from the project root: python3 tools/vga_core_sch.py [NAME=VALUE ...] [OUT.sch]
 """
 
 import json
-import os
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(__file__))
-from schematic import Schematic  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+DRAWING = ROOT / "xschem" / "vga_core.sch"
 
 # ---- rppd geometry fit (typical, 27 C, b=0) --------------------------------
 # R = (257 ohm/um * l + 70 ohm*um) / w, from DC runs of the kit model at w = 1 um
@@ -22,26 +26,28 @@ HEAD_OHM_UM = 70.0
 
 # ---- sizes ----------------------------------------------------------------------------
 LOAD_OHM = 150.0          # Rc: 2.7 mA x 150 ohm = 0.40 V from VTOP
-DEGENERATION_OHM = 259.0  # Re at code 0, for 0 dB through the buffer
-PAIR_UNITS = 10           # main units a side, 0.25 mA each
-SENSE_UNITS = 2           # sense units a side, f = 2/12
-CONVERTER_UNITS = 4       # converter units a side, 1 mA together
-TAIL_FINGERS = 3          # tail devices a side; the replica tail is one more, and the replica ladder is this many times the main one
+DEGENERATION_OHM = 233.0  # Re at code 0, for 0 dB through the buffer
+PAIR_UNITS = 12           # main units a side
+SENSE_UNITS = 4           # sense units a side, f = 4/16
+DIODE_UNITS = 4           # replica diodes a side, at the density of the sense units
+CONVERTER_UNITS = 8       # converter units a side, 1 mA together
+TAIL_FINGERS = 3          # correction tail fingers a side, on the driven gate GT
 TAIL_WIDTH = 20.0         # um, l = 0.45 um; narrow to keep the emitters light
+REPLICA_WIDTH = 20.0      # um, replica tail on GR; the replica ladder is TAIL_FINGERS x TAIL_WIDTH / REPLICA_WIDTH times the main one
 LOOP_PMOS_WIDTH = 40.0    # um, carries the loop current, tail / TAIL_FINGERS
 LOOP_MIRROR_WIDTH = 6.0   # um, diode of the loop-current mirror at 0.2 mA
-DRIVER_FEED_OHM = 300.0   # collector feed of the gate drivers
-DRIVER_NX = 4             # gate-driver follower emitters
-DRIVER_SINK_UNITS = 10    # NB_CORE units, 100 uA each
+DRIVER_FEED_OHM = 200.0   # collector feed of the gate drivers, 0.3 V at 1.5 mA
+DRIVER_UNITS = 4          # gate-driver follower units a side
+DRIVER_SINK_UNITS = 15    # NB_CORE units, 100 uA each
 SWITCH_SHARE = 0.6        # switch on-resistance as a share of its branch
-REFERENCE_SWITCH = (10.0, 600.0)   # vga_bias holds w = 10 um at 600 ohm
+REFERENCE_SWITCH = (40.0, 150.0)   # vga_bias holds w = 40 um at 150 ohm
 # The replica switches sit 0.13 V above the main ones (body effect) and the converter loop keeps
-# part of the replica current. These scales set the correction to 85 % of full cancellation at
-# code 7, typical, because the last 15 % cost 0.7 GHz of bandwidth.
+# part of the replica current. These scales hold the correction below full cancellation at
+# code 7, typical, because full cancellation cost bandwidth.
 REPLICA_SWITCH_SCALE = 1.3
-REPLICA_RESISTOR_SCALE = 0.75
+REPLICA_RESISTOR_SCALE = 0.9
 # Per-code trim of the summed ladder conductance, written by tools/trim_ladder.py from a typical ac run
-CODE_TRIM = json.loads((Path(__file__).resolve().parent / "vga_core_trim.json").read_text())["code_trim"]
+TRIM = Path(__file__).resolve().parent / "vga_core_trim.json"
 
 
 def rppd_size(ohms):
@@ -55,94 +61,99 @@ def rppd_size(ohms):
 
 def ladder():
     """Branch resistances of codes 1..7 so that gain steps by 2 dB: conductance 10^(k/10) / Re0."""
-    totals = [10 ** (code / 10) * CODE_TRIM[code] / DEGENERATION_OHM for code in range(8)]
+    trim = json.loads(TRIM.read_text())["code_trim"]
+    totals = [10 ** (code / 10) * trim[code] / DEGENERATION_OHM for code in range(8)]
     return [1 / (totals[code] - totals[code - 1]) for code in range(1, 8)], 1 / totals[0]
 
 
-def draw(path):
-    sheet = Schematic("vga_core", "Degenerated pair with parallel correction", columns=6)
-    ports = [("VCC", "iopin"), ("VEE", "iopin"), ("INP", "ipin"), ("INN", "ipin"), ("CP", "opin"), ("CN", "opin"),
-             ("VTOP", "iopin"), ("NB_CORE", "ipin"), ("VGON", "ipin")] + [(f"G{bit}", "ipin") for bit in range(7)]
-    sheet.ports(ports)
+def replica_ratio():
+    """Correction tail width over replica tail width: the replica ladder is this many times the main one."""
+    return TAIL_FINGERS * TAIL_WIDTH / REPLICA_WIDTH
 
-    # pair, sense units and replica diodes
-    sides = (("1", "INP", "CN"), ("2", "INN", "CP"))
-    for side, base, collector in sides:
-        sheet.section(f"pair side {side}")
-        for unit in range(PAIR_UNITS):
-            sheet.npn(f"Qm{side}_{unit}", collector, base, f"E{side}", comment="pair unit, 0.25 mA" if unit == 0 else "")
-        for unit in range(SENSE_UNITS):
-            sheet.npn(f"Qs{side}_{unit}", f"S{side}", base, f"E{side}", comment="sense unit, f = 1/6" if unit == 0 else "")
-        for unit in range(SENSE_UNITS):
-            sheet.npn(f"Qd{side}_{unit}", "VCC", "VCC", f"S{side}",
-                      comment="replica diode at pair density" if unit == 0 else "")
 
-    # converter and tail drive
-    for side, _, _ in sides:
-        sheet.section(f"correction loop side {side}")
-        for unit in range(CONVERTER_UNITS):
-            sheet.npn(f"Qc{side}_{unit}", f"Y{side}", f"S{side}", f"EC{side}",
-                      comment="converter, 1 mA set by the loop" if unit == 0 else "")
-        sheet.npn(f"Qf{side}", f"FD{side}", f"Y{side}", f"GT{side}", nx=DRIVER_NX, comment="gate driver into the tail gates")
-        width, length = rppd_size(DRIVER_FEED_OHM)
-        sheet.rppd(f"Rfd{side}", "VCC", f"FD{side}", width, length, comment="drops 0.3 V, Vce under 1.5 V")
-        sheet.nmos(f"Mf{side}", f"GT{side}", "NB_CORE", "VEE", 4 * DRIVER_SINK_UNITS, 1, DRIVER_SINK_UNITS,
-                   comment=f"driver sink, {DRIVER_SINK_UNITS} units")
-        sheet.pmos(f"Mp{side}", f"Y{side}", "PB", "VCC", LOOP_PMOS_WIDTH, 0.45, max(1, round(LOOP_PMOS_WIDTH / 5)),
-                   comment="loop current = one tail finger")
-        for finger in range(TAIL_FINGERS):
-            sheet.nmos(f"Mt{side}_{finger}", f"E{side}", f"GT{side}", "VEE", TAIL_WIDTH, 0.45, 6,
-                       comment="tail, 3 x 1 mA, Vds down to 0.35 V" if finger == 0 else "")
-        sheet.nmos(f"Mr{side}", f"EC{side}", f"GT{side}", "VEE", TAIL_WIDTH, 0.45, 6, comment="replica of one tail finger")
+def resistor(ohms):
+    width, length = rppd_size(ohms)
+    return {"w": f"{width:g}e-6", "l": f"{length:.3f}e-6"}
 
-    sheet.section("loads and loop bias")
-    for side, _, collector in sides:
-        width, length = rppd_size(LOAD_OHM)
-        sheet.rppd(f"Rc{side}", "VTOP", collector, width, length, comment=f"Rc {LOAD_OHM:.0f} ohm")
-    sheet.pmos("Mpb", "PB", "PB", "VCC", LOOP_MIRROR_WIDTH, 0.45, 1, comment="loop current mirror, 0.2 mA")
-    sheet.nmos("Mnb", "PB", "NB_CORE", "VEE", 8, 1, 2, comment="2 units of NB_CORE")
+
+def transistor(width, length, fingers=1):
+    return {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}
+
+
+def sizes():
+    """Instance name -> size attributes, and arrayed group name -> unit count."""
+    values, units = {}, {}
+    for side in "12":
+        units.update({f"Qm{side}": PAIR_UNITS, f"Qs{side}": SENSE_UNITS, f"Qd{side}": DIODE_UNITS,
+                      f"Qc{side}": CONVERTER_UNITS, f"Qf{side}": DRIVER_UNITS, f"Mt{side}": TAIL_FINGERS})
+        for group in ("Qm", "Qs", "Qd", "Qc", "Qf"):
+            values[f"{group}{side}"] = {"Nx": "1"}
+
+        # converter loop and tails
+        values[f"Rfd{side}"] = resistor(DRIVER_FEED_OHM)
+        values[f"Mf{side}"] = transistor(4 * DRIVER_SINK_UNITS, 1, DRIVER_SINK_UNITS)
+        values[f"Mp{side}"] = transistor(LOOP_PMOS_WIDTH, 0.45, max(1, round(LOOP_PMOS_WIDTH / 5)))
+        values[f"Mt{side}"] = transistor(TAIL_WIDTH, 0.45, 6)
+        values[f"Mr{side}"] = transistor(REPLICA_WIDTH, 0.45, max(1, round(REPLICA_WIDTH / 3.33)))
+        values[f"Rc{side}"] = resistor(LOAD_OHM)
+
+    # loop bias
+    values["Mpb"] = transistor(LOOP_MIRROR_WIDTH, 0.45, max(1, round(LOOP_MIRROR_WIDTH / 5)))
+    values["Mnb"] = transistor(8, 1, 2)
 
     # degeneration ladder and its replica
     branches, base = ladder()
-    sheet.section("degeneration ladder and replica")
-    width, length = rppd_size(base)
-    sheet.rppd("Re0", "E1", "E2", width, length, comment=f"Re code 0, {base:.0f} ohm")
-    width, length = rppd_size(base * TAIL_FINGERS * REPLICA_RESISTOR_SCALE)
-    sheet.rppd("Rr0", "EC1", "EC2", width, length, comment="replica, 3 x")
+    values["Re0"] = resistor(base)
+    values["Rr0"] = resistor(base * replica_ratio() * REPLICA_RESISTOR_SCALE)
     for code, branch in enumerate(branches, 1):
         switch = SWITCH_SHARE * branch
         half = (branch - switch) / 2
         switch_width = REFERENCE_SWITCH[0] * REFERENCE_SWITCH[1] / switch
-        fingers = max(1, round(switch_width / 5))
-        width, length = rppd_size(half)
-        sheet.rppd(f"Ra{code}", "E1", f"LA{code}", width, length, comment=f"branch {code}: {branch:.0f} ohm")
-        sheet.rppd(f"Rb{code}", f"LB{code}", "E2", width, length)
-        sheet.nmos(f"Ms{code}", f"LA{code}", f"SW{code}", f"LB{code}", round(switch_width, 2), 0.45, fingers,
-                   comment=f"switch {switch:.0f} ohm at VGON")
-        replica_half = half * TAIL_FINGERS * REPLICA_RESISTOR_SCALE
-        width, length = rppd_size(replica_half)
-        sheet.rppd(f"Rra{code}", "EC1", f"RA{code}", width, length, comment="replica branch, 3 x")
-        sheet.rppd(f"Rrb{code}", f"RB{code}", "EC2", width, length)
-        replica_width = switch_width / TAIL_FINGERS * REPLICA_SWITCH_SCALE
-        sheet.nmos(f"Mrs{code}", f"RA{code}", f"SW{code}", f"RB{code}", round(replica_width, 2), 0.45,
-                   max(1, round(replica_width / 5)), comment="replica switch")
+        values[f"Ra{code}"] = values[f"Rb{code}"] = resistor(half)
+        values[f"Ms{code}"] = transistor(round(switch_width, 2), 0.45, max(1, round(switch_width / 5)))
+        values[f"Rra{code}"] = values[f"Rrb{code}"] = resistor(half * replica_ratio() * REPLICA_RESISTOR_SCALE)
+        replica_width = switch_width / replica_ratio() * REPLICA_SWITCH_SCALE
+        values[f"Mrs{code}"] = transistor(round(replica_width, 2), 0.45, max(1, round(replica_width / 5)))
 
-    sheet.section("switch drivers")
-    for code in range(1, 8):
-        bit = code - 1
-        sheet.nmos(f"Mi{code}n", f"GB{code}", f"G{bit}", "VEE", 1, 0.45, comment="input inverter" if code == 1 else "")
-        sheet.pmos(f"Mi{code}p", f"GB{code}", f"G{bit}", "VCC", 2, 0.45)
-        sheet.nmos(f"Mo{code}n", f"SW{code}", f"GB{code}", "VEE", 1, 0.45, comment="output on VGON" if code == 1 else "")
-        sheet.pmos(f"Mo{code}p", f"SW{code}", f"GB{code}", "VGON", 4, 0.45)
-    sheet.write(path, "tools/vga_core_sch.py")
+        # switch drivers: input inverter, output inverter on VGON
+        values[f"Mi{code}n"] = transistor(1, 0.45)
+        values[f"Mi{code}p"] = transistor(2, 0.45)
+        values[f"Mo{code}n"] = transistor(1, 0.45)
+        values[f"Mo{code}p"] = transistor(4, 0.45)
+    return values, units
+
+
+def set_sizes(text):
+    """The drawing's text with the sizes set; exits if a sized instance is missing from it."""
+    values, units = sizes()
+    found = set()
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        match = re.match(r"(C \{[^}]*\}(?: \S+){4} \{)(.*)\}$", line)
+        name = match and re.search(r"(?:^|\s)name=(\w+)(\[\d+:\d+\])?", match[2])
+        if not name or name[1] not in values:
+            continue
+        base, attributes = name[1], match[2]
+        found.add(base)
+        if base in units:
+            attributes = attributes.replace(name[0].strip(), f"name={base}[{units[base] - 1}:0]", 1)
+        for key, value in values[base].items():
+            attributes, done = re.subn(rf"(^|\s){key}=\S+", rf"\g<1>{key}={value}", attributes)
+            if done != 1:
+                sys.exit(f"vga_core_sch.py: {base} has no single {key} attribute")
+        lines[index] = f"{match[1]}{attributes}}}"
+    missing = sorted(set(values) - found)
+    if missing:
+        sys.exit(f"vga_core_sch.py: not in the drawing: {' '.join(missing)}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    # NAME=VALUE arguments override the sizes above, for trial runs written elsewhere
     for argument in [word for word in sys.argv[1:] if "=" in word]:
         name, value = argument.split("=", 1)
-        if name not in globals() or not name.isupper():
+        if name not in globals() or not name.isupper() or name in ("ROOT", "DRAWING", "TRIM"):
             sys.exit(f"vga_core_sch.py: no size named {name}")
-        globals()[name] = type(globals()[name])(float(value))
+        current = globals()[name]
+        globals()[name] = tuple(float(part) for part in value.split(",")) if isinstance(current, tuple) else type(current)(float(value))
     paths = [word for word in sys.argv[1:] if "=" not in word]
-    draw(paths[0] if paths else "xschem/vga_core.sch")
+    Path(paths[0] if paths else DRAWING).write_text(set_sizes(DRAWING.read_text()))

@@ -14,7 +14,8 @@ T {Emitter common-mode copy} -40 1360 0 0 0.3 0.3 {}
 T {Replica switch and reference} 1160 960 0 0 0.3 0.3 {}
 T {Replica loop amplifier} 2360 560 0 0 0.3 0.3 {}
 T {The switch carries five times the current of R_REFERENCE.
-Equal drops then mean Ron = 0.2 x R_REFERENCE.} 1160 1960 0 0 0.2 0.2 {}
+Equal drops then mean Ron = 0.2 x R_REFERENCE.
+The 60 mV drop keeps amplifier and feed offsets small against it.} 1160 1960 0 0 0.2 0.2 {}
 T {VGSENSE is joined to VGON at the ladder switches.} 1160 2080 0 0 0.2 0.2 {}
 T {R_COLLECTOR keeps Q_COPY below 1.5 V of Vce at 2.625 V.} -40 2360 0 0 0.2 0.2 {}
 T {A switch drop above the resistor drop raises VGON.} 2360 2360 0 0 0.2 0.2 {}
@@ -134,40 +135,40 @@ C {sg13g2_pr/rppd.sym} 400 1600 0 0 {name=R_INN w=1e-6 l=77.13e-6 model=rppd bod
 T {20 kohm, no input load} 340 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1570 0 1 {name=l67 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 400 1630 0 1 {name=l68 sig_type=std_logic lab=copy_base}
-C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=R_COLLECTOR w=1e-6 l=11.34e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=R_COLLECTOR w=2e-6 l=11.34e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 T {Vce under 1.5 V} 740 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1570 0 1 {name=l69 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 1630 0 1 {name=l70 sig_type=std_logic lab=copy_collector}
-C {sg13g2_pr/npn13G2.sym} 800 2000 0 0 {name=Q_COPY model=npn13G2 spiceprefix=X Nx=1}
-T {unit npn near 0.25 mA} 740 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 2000 0 0 {name=Q_COPY[1:0] model=npn13G2 spiceprefix=X Nx=1}
+T {two units at pair density} 740 2060 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1970 0 1 {name=l71 sig_type=std_logic lab=copy_collector}
 C {lab_pin.sym} 780 2000 0 0 {name=l72 sig_type=std_logic lab=copy_base}
 C {lab_pin.sym} 820 2030 0 1 {name=l73 sig_type=std_logic lab=emitter_copy}
 C {lab_pin.sym} 820 2000 0 1 {name=l74 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MN_SINK l=1u w=44u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MN_SINK l=1u w=136u ng=34 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {follower and replica currents} 740 2460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2370 0 1 {name=l75 sig_type=std_logic lab=emitter_copy}
 C {lab_pin.sym} 780 2400 0 0 {name=l76 sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 820 2430 0 1 {name=l77 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 820 2400 0 1 {name=l78 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP_REF_FEED l=4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP_REF_FEED l=4u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {long: ratio matching} 1140 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1170 0 1 {name=l79 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1180 1200 0 0 {name=l80 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1220 1230 0 1 {name=l81 sig_type=std_logic lab=reference_top}
 C {lab_pin.sym} 1220 1200 0 1 {name=l82 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=R_REFERENCE w=1e-6 l=11.34e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-T {3.0 kohm reference} 1140 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=R_REFERENCE w=4e-6 l=11.34e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+T {750 ohm, wide for matching} 1140 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1570 0 1 {name=l83 sig_type=std_logic lab=reference_top}
 C {lab_pin.sym} 1200 1630 0 1 {name=l84 sig_type=std_logic lab=emitter_copy}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MP_SWITCH_FEED l=4u w=160u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MP_SWITCH_FEED l=2u w=640u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {five times MP_REF_FEED} 1540 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1170 0 1 {name=l85 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1580 1200 0 0 {name=l86 sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1620 1230 0 1 {name=l87 sig_type=std_logic lab=switch_drain}
 C {lab_pin.sym} 1620 1200 0 1 {name=l88 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=M_SWITCH l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ladder switch replica} 1540 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=M_SWITCH l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ladder switch replica, 4 x area} 1540 1660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1570 0 1 {name=l89 sig_type=std_logic lab=switch_drain}
 C {lab_pin.sym} 1580 1600 0 0 {name=l90 sig_type=std_logic lab=VGSENSE}
 C {lab_pin.sym} 1620 1630 0 1 {name=l91 sig_type=std_logic lab=emitter_copy}

@@ -1,0 +1,23 @@
+# ------------------------------------------------------------
+# layout.mk  Magic layout of vga_core and its picture
+# ------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS  := build/layout/vga_core.gds
+CORE_PNG  := doc/vga_core_layout.png
+
+.PHONY: layout layout-png
+
+# ---- layout ------------------------------------------------------------------------
+# Magic runs in the project root, so a vga_core.mag left there would be loaded instead.
+layout: build/netlist/vga_core.spice
+	@mkdir -p build/layout
+	@rm -f vga_core.mag
+	printf 'if {[catch {source layout/vga_core.tcl} problem]} { puts "vga_core.tcl: $$problem"; exit 1 }\nquit -noprompt\n' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^strap\|^vga_core.tcl' build/layout/magic.log
+	@test -s $(CORE_GDS)
+
+# ---- picture -----------------------------------------------------------------------
+layout-png: layout
+	klayout -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -rd width=1600 -r layout/vga_core_png.py

@@ -1,0 +1,888 @@
+# ------------------------------------------------------------
+# vga_core.tcl  Compact Magic layout of vga_core from its netlist
+# ------------------------------------------------------------
+# Run from the project root by make layout. Devices, sizes and nets come from
+# build/netlist/vga_core.spice; only the floorplan of the groups is fixed here.
+set netlist build/netlist/vga_core.spice
+set out     build/layout/vga_core
+set kit     $env(PDK_ROOT)/ihp-sg13g2
+
+# Sheet and cut resistances in ohm, typical style of libs.tech/magic/ihp-sg13g2-extract.tech
+array set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018 m7 0.011}
+array set cut   {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
+set budget     0.15
+set band       6.0
+set replica    4.0
+set near       5.0
+set far        5.0
+set depth      4.0
+
+# ---- netlist ---------------------------------------------------------------------------
+proc microns {value} {
+    regexp {^([-0-9.eE+]+)([a-zA-Z]*)$} $value -> number unit
+    set scale [dict get {"" 1e6 u 1 n 1e-3 m 1e3 p 1e-6} [string tolower [string index $unit 0]]]
+    return [expr {double($number) * $scale}]
+}
+
+set text [read [open $netlist]]
+regsub -all {\n\+} $text " " text
+regexp -line {\.subckt\s+vga_core\s+(.*)$} $text -> ports
+set ports [regexp -all -inline {\S+} $ports]
+set devices {}
+foreach line [split $text \n] {
+    if {![regexp {^[Xx](\S+)\s+(.*)$} $line -> name rest]} continue
+    set nets {}
+    set params {w 1e-6 l 1e-6 ng 1 Nx 1}
+    foreach word [regexp -all -inline {\S+} $rest] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set params $key $value } else { lappend nets $word }
+    }
+    dict set devices $name [dict create model [lindex $nets end] nets [lrange $nets 0 end-1] \
+        w [microns [dict get $params w]] l [microns [dict get $params l]] ng [dict get $params ng] nx [dict get $params Nx]]
+}
+proc device {name key} { return [dict get $::devices $name $key] }
+proc net {name index} { return [lindex [device $name nets] $index] }
+
+# Group, side and unit of names such as Qm1_3, Qm1[3] or Mo3p
+proc part {name} {
+    regexp {^([A-Za-z]+)(\d*)(.*)$} $name -> prefix side rest
+    set index 0
+    regexp {(\d+)} $rest -> index
+    return [list $prefix $side $index]
+}
+proc members {pattern} {
+    set found {}
+    foreach name [dict keys $::devices] { if {[regexp "^($pattern)(\[0-9_\\\[\].*)?\$" $name]} { lappend found $name } }
+    return [lsort -command {apply {{a b} {
+        foreach x [part $a] y [part $b] { if {$x ne $y} { return [expr {$x < $y ? -1 : 1}] } }
+        return 0 }}} $found]
+}
+proc side {name} { return [expr {[lindex [part $name] 1] % 2 ? 1 : 2}] }
+
+# Units of both sides in A B B A order, optionally with the named ones in the middle
+proc centroid {names {middle ""}} {
+    set pool {1 {} 2 {}}
+    foreach name $names { for {set u 0} {$u < [device $name nx]} {incr u} { dict lappend pool [side $name] $name } }
+    set count [expr {[llength [dict get $pool 1]] + [llength [dict get $pool 2]]}]
+    set slots {1 {} 2 {}}
+    for {set c 0} {$c < $count} {incr c} {
+        dict lappend slots [expr {(($c + 1) / 2) % 2 ? 2 : 1}] [list [expr {abs($c - ($count - 1) / 2.0)}] $c]
+    }
+    set order [lrepeat $count ""]
+    foreach s {1 2} {
+        set units [lsort -command [list apply {{middle a b} {
+            expr {[regexp "^($middle)" $a] == [regexp "^($middle)" $b] ? 0 : ([regexp "^($middle)" $a] ? -1 : 1)} }} \
+            [expr {$middle eq "" ? "-" : $middle}]] [dict get $pool $s]]
+        foreach slot [lsort -real -index 0 [dict get $slots $s]] name $units { if {$slot ne ""} { lset order [lindex $slot 1] $name } }
+    }
+    return $order
+}
+
+# ---- drawing ---------------------------------------------------------------------------
+# In the dry pass nothing is painted: only sizes and pins are gathered.
+set dry 0
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+proc stack {from to x1 y1 x2 y2} {
+    array set inset {1 0.05 2 0.05 3 0.05 4 0.05 5 0.45 6 0.05}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+        if {$level < $to} { rect via$level [expr {$x1 + $inset($level)}] [expr {$y1 + $inset($level)}] [expr {$x2 - $inset($level)}] [expr {$y2 - $inset($level)}] }
+    }
+}
+proc place {cell x y {orient 0}} {
+    if {$::dry} return
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell $orient child 0 0
+}
+
+# Pins {net x y dir channel}: a Metal2 strap leaves (x, y) upward (1) or downward (-1)
+set pins {}
+proc pin {net x y dir} { lappend ::pins [list $net [grid $x] [grid $y] $dir] }
+
+# hv MOS, vertical fingers, body tap at the left, gate bar and contact at the top right.
+# Drain fingers of the nets in reach run on into the band at ylimit.
+proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
+    set kind [expr {[string match *pmos* [device $name model]] ? "p" : "n"}]
+    lassign [device $name nets] drain gate source body
+    set nf [device $name ng]
+    set l  [device $name l]
+    set wf [grid [expr {[device $name w] / $nf}]]
+    set p  [expr {$l + 0.38}]
+    rect [expr {$kind eq "n" ? "hvpsd" : "hvnsd"}] $x0 $y0 [expr {$x0 + 0.3}] [expr {$y0 + $wf}]
+    rect [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}] [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x0 + 0.23}] [expr {$y0 + $wf - 0.07}]
+    set xd [expr {$x0 + 0.8}]
+    rect hv${kind}diff $xd $y0 [expr {$xd + $nf * $p + 0.3}] [expr {$y0 + $wf}]
+    for {set i 0} {$i <= $nf + 1} {incr i} {
+        set xs [expr {$i <= $nf ? $xd + $i * $p : $x0}]
+        if {$i <= $nf} { rect hv${kind}dc [expr {$xs + 0.07}] [expr {$y0 + 0.07}] [expr {$xs + 0.23}] [expr {$y0 + $wf - 0.07}] }
+        rect m1   [expr {$xs + 0.045}] [expr {$y0 + 0.02}] [expr {$xs + 0.255}] [expr {$y0 + $wf - 0.02}]
+        rect via1 [expr {$xs + 0.05}]  [expr {$y0 + 0.07}] [expr {$xs + 0.25}]  [expr {$y0 + $wf - 0.07}]
+        rect m2   $xs [expr {$y0 + 0.07}] [expr {$xs + 0.3}] [expr {$y0 + $wf - 0.07}]
+        set n [expr {$i > $nf ? $body : ($i % 2 ? $source : $drain)}]
+        if {$i > $nf && $n eq "VEE" && $drain ne "VEE" && $source ne "VEE"} continue
+        if {$n in $reach} {
+            set yb [expr {$ylimit > $y0 ? $y0 + $wf - 0.07 : $y0 + 0.07}]
+            rect m2 $xs $yb [expr {$xs + 0.3}] $ylimit
+            lappend ::taps($n) [list [expr {$xs + 0.15}] $ylimit]
+            continue
+        }
+        set dir [expr {$n in $down ? -1 : 1}]
+        pin $n [expr {$xs + 0.15}] [expr {$dir > 0 ? $y0 + $wf - 0.07 : $y0 + 0.07}] $dir
+    }
+    for {set i 0} {$i < $nf} {incr i} { set xs [expr {$xd + $i * $p}]; rect poly [expr {$xs + 0.34}] [expr {$y0 - 0.23}] [expr {$xs + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
+    set xg [expr {$xd + $nf * $p + 0.75}]
+    set yb [expr {$y0 + $wf + 0.3}]
+    rect poly [expr {$xd + 0.34}] $yb [expr {$xg + 0.23}] [expr {$yb + 0.3}]
+    rect pc   $xg [expr {$yb + 0.07}] [expr {$xg + 0.16}] [expr {$yb + 0.23}]
+    rect m1   [expr {$xg - 0.05}] [expr {$yb + 0.04}] [expr {$xg + 0.52}] [expr {$yb + 0.26}]
+    rect via1 [expr {$xg + 0.26}] [expr {$yb + 0.05}] [expr {$xg + 0.46}] [expr {$yb + 0.25}]
+    pin $gate [expr {$xg + 0.36}] [expr {$yb + 0.15}] 1
+    if {$kind eq "p"} { rect nwell [expr {$x0 - 0.65}] [expr {$y0 - 0.65}] [expr {$xg + 0.8}] [expr {$y0 + $wf + 0.65}] }
+    return [expr {$xg + 0.8 - $x0}]
+}
+proc mos_height {name} { return [expr {[device $name w] / [device $name ng] + 1.3}] }
+
+# Kit rppd generator cell, one per distinct size; bar 0 keeps CntB.h1 clean
+proc resistor_cell {w l} {
+    set key [format "%.3f_%.3f" $w $l]
+    if {[info exists ::rcell($key)]} { return $::rcell($key) }
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd tmp_$key w $w l $l bar 0 guard 0
+    set cell [instance list celldef tmp_$key]
+    select cell tmp_$key
+    delete
+    # head contact rows sit 0.28 um beyond the body, whose half length is on the grid
+    set ::rhead($cell) [expr {[grid [expr {$l / 2}]] + 0.24}]
+    set ::rcell($key) $cell
+    return $cell
+}
+proc head {name} { return $::rhead([resistor_cell [device $name w] [device $name l]]) }
+
+# rppd standing at (xc, yc); each head not in skip gives a pin toward its dir, and a pin
+# that would cross the body is first jogged past the right side
+proc rppd {name xc yc dirs {skip ""} {nets ""}} {
+    lassign [expr {$nets eq "" ? [device $name nets] : $nets}] a b
+    place [resistor_cell [device $name w] [device $name l]] $xc $yc
+    set h [head $name]
+    set xr [expr {$xc + [device $name w] / 2 + 0.75}]
+    foreach n [list $a $b] end {1 -1} dir $dirs {
+        if {$n in $skip || $dir == 0} continue
+        set y [expr {$yc + $end * $h}]
+        if {$dir == $end} { pin $n [expr {$xc - max(0, [device $name w] / 2 - 0.4)}] $y $dir; continue }
+        rect m2 $xc [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
+        pin $n $xr $y $dir
+    }
+    return [expr {[device $name w] + 2.0}]
+}
+
+# Kit cap_cmim cell, one per distinct size
+proc mim_cell {w l} {
+    set key [format "%.3f_%.3f" $w $l]
+    if {[info exists ::mcell($key)]} { return $::mcell($key) }
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim tmp_mim_$key w $w l $l
+    set cell [instance list celldef tmp_mim_$key]
+    select cell tmp_mim_$key
+    delete
+    set ::mcell($key) $cell
+    return $cell
+}
+
+# MIM from (x0, y0): top plate on a TopMetal1 tab to the left, bottom plate on a Metal5 tab
+# to the right, both down to Metal2 pins that leave upward
+proc mim {name x0 y0} {
+    lassign [device $name nets] top bottom
+    set w  [device $name w]
+    set hx [expr {$w / 2 + 0.6}]
+    set xc [expr {$x0 + 2.8 + $hx}]
+    set yc [expr {$y0 + [device $name l] / 2 + 0.6}]
+    place [mim_cell $w [device $name l]] $xc $yc
+    set xt [expr {$xc - $hx - 0.8}]
+    stack 2 6 [expr {$xt - 2.0}] [expr {$yc - 1.0}] $xt [expr {$yc + 1.0}]
+    rect m6 $xt [expr {$yc - 1.0}] [expr {$xc - $w / 2 + 0.2}] [expr {$yc + 1.0}]
+    pin $top [expr {$xt - 1.0}] [expr {$yc + 0.85}] 1
+    set xb [expr {$xc + $hx}]
+    rect m5 $xb [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
+    stack 2 5 [expr {$xb + 0.5}] [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
+    pin $bottom [expr {$xb + 1.0}] [expr {$yc + 0.35}] 1
+    return [expr {$xb + 1.5 - $x0}]
+}
+proc mims {} { lmap d [dict keys $::devices] { if {[device $d model] ne "cap_cmim"} continue; set d } }
+
+# npn13G2 kit unit at (x, yc), flipped by 180 degrees if flip. Collector pin on its own side,
+# base pin on the side in base (jogged round the unit on Metal1 when it is the collector's),
+# emitter a pin (emitter "pin") or a stack to Metal5 at dx for a band strap.
+proc npn {name x yc flip base {emitter pin} {dx 0}} {
+    set s [expr {$flip ? -1 : 1}]
+    place npn13G2 $x $yc [expr {$flip ? 180 : 0}]
+    if {$name eq ""} {
+        # dummy: collector, base and emitter joined on Metal2
+        rect via1 [expr {$x + 0.3}] [expr {$yc + 1.03}] [expr {$x + 0.7}] [expr {$yc + 1.23}]
+        rect via1 [expr {$x + 0.3}] [expr {$yc - 1.04}] [expr {$x + 0.7}] [expr {$yc - 1.24}]
+        rect m2   [expr {$x + 0.25}] [expr {$yc - 1.24}] [expr {$x + 0.75}] [expr {$yc + 1.23}]
+        return
+    }
+    lassign [device $name nets] c b e
+    rect via1 [expr {$x + $s * 0.3}] [expr {$yc + $s * 1.03}] [expr {$x + $s * 0.7}] [expr {$yc + $s * 1.23}]
+    rect m2   [expr {$x + $s * 0.25}] [expr {$yc + $s * 1.03}] [expr {$x + $s * 0.75}] [expr {$yc + $s * 1.23}]
+    pin $c [expr {$x + $s * 0.5}] [expr {$yc + $s * 1.13}] $s
+    if {$base != $s} {
+        rect via1 [expr {$x + $s * 0.3}] [expr {$yc - $s * 1.04}] [expr {$x + $s * 0.7}] [expr {$yc - $s * 1.24}]
+        rect m2   [expr {$x + $s * 0.25}] [expr {$yc - $s * 1.04}] [expr {$x + $s * 0.75}] [expr {$yc - $s * 1.24}]
+        pin $b [expr {$x + $s * 0.5}] [expr {$yc - $s * 1.14}] [expr {-$s}]
+    } else {
+        rect m1   [expr {$x - $s * 1.9}] [expr {$yc - $s * 1.26}] [expr {$x - $s * 0.9}] [expr {$yc - $s * 1.02}]
+        rect m1   [expr {$x - $s * 1.9}] [expr {$yc - $s * 1.26}] [expr {$x - $s * 1.6}] [expr {$yc + $s * 3.3}]
+        rect via1 [expr {$x - $s * 1.85}] [expr {$yc + $s * 2.9}] [expr {$x - $s * 1.65}] [expr {$yc + $s * 3.25}]
+        rect m2   [expr {$x - $s * 1.9}] [expr {$yc + $s * 2.85}] [expr {$x - $s * 1.6}] [expr {$yc + $s * 3.3}]
+        pin $b [expr {$x - $s * 1.75}] [expr {$yc + $s * 3.1}] $s
+    }
+    if {$emitter eq "pin"} {
+        rect m2 [expr {$x - 0.65}] $yc [expr {$x - 0.35}] [expr {$yc + $s * 0.7}]
+        pin $e [expr {$x - 0.5}] [expr {$yc + $s * 0.7}] $s
+        return
+    }
+    # emitter: Metal2 to Metal3 over the emitter, up to Metal5 at dx
+    set xe [expr {$x + $dx}]
+    rect via2 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
+    rect m3   [expr {min($x, $xe) - 0.7}] [expr {$yc - 0.7}] [expr {max($x, $xe) + 0.7}] [expr {$yc + 0.7}]
+    stack 3 5 [expr {$xe - 0.45}] [expr {$yc - 0.6}] [expr {$xe + 0.45}] [expr {$yc + 0.6}]
+    lappend ::emitters($e) [list $xe $yc]
+}
+
+# ---- channels --------------------------------------------------------------------------
+# A channel holds Metal3 tracks that span only their own pins and trunk; nets that reach
+# several channels join on one Metal4 trunk near the middle of their pins.
+set power {VCC VEE VTOP VGON}
+proc wide {net} { return [expr {$net in $::power ? 0.6 : 0.3}] }
+
+# Give the pins gathered since mark to the channel below (-1) or above (1)
+proc hand {mark below above} {
+    foreach p [lrange $::pins $mark end] {
+        set c [expr {[lindex $p 3] > 0 ? $above : $below}]
+        if {$c eq ""} { error "pin of [lindex $p 0] has no channel" }
+        lappend ::chanpins($c) $p
+    }
+    set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
+}
+
+# Start a channel at y; its height comes from the dry pass, with one spare track
+proc channel {c y} {
+    set ::chany($c) $y
+    if {![info exists ::chanpins($c)]} { set ::chanpins($c) {} }
+    return [expr {$y + ([info exists ::chanh($c)] ? $::chanh($c) + 0.65 : 1.0)}]
+}
+
+# Tracks of a channel packed left to right: {net {y x1 x2}}, and the height used
+proc pack {c {trunks ""}} {
+    set spans {}
+    foreach p $::chanpins($c) {
+        lassign $p n x
+        if {[dict exists $trunks $n]} { set t [lindex [dict get $trunks $n] 0]; set x2 $t } else { set x2 $x }
+        set a [expr {min($x, $x2)}]; set b [expr {max($x, $x2)}]
+        if {[dict exists $spans $n]} { lassign [dict get $spans $n] sa sb; set a [expr {min($a, $sa)}]; set b [expr {max($b, $sb)}] }
+        dict set spans $n [list $a $b]
+    }
+    set rows {}
+    set tracks {}
+    foreach n [lsort [dict keys $spans]] {
+        lassign [dict get $spans $n] a b
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            set free 1
+            foreach seg [lindex $rows $r] { lassign $seg sa sb sw; if {$a < $sb + 1.2 && $b > $sa - 1.2 || ($sw != [wide $n])} { set free 0 } }
+            if {$free} break
+        }
+        if {$r == [llength $rows]} { lappend rows {} }
+        lset rows $r [concat [lindex $rows $r] [list [list $a $b [wide $n]]]]
+        dict set tracks $n [list $r $a $b]
+    }
+    set at 0.35
+    set ys {}
+    foreach row $rows { set w [lindex $row 0 2]; lappend ys [expr {$at + $w / 2}]; set at [expr {$at + $w + 0.7}] }
+    set out {}
+    dict for {n v} $tracks { lassign $v r a b; dict set out $n [list [lindex $ys $r] $a $b] }
+    return [list $out $at]
+}
+
+# ---- building blocks -------------------------------------------------------------------
+# A row of MOS and rppd from x, bottom at y; pins of nets in down leave downward
+proc row {names x y {down ""}} {
+    foreach name $names {
+        if {[device $name model] eq "rppd"} {
+            set w [device $name w]
+            set dirs [lmap n [lrange [device $name nets] 0 1] { expr {$n in $down ? -1 : 1} }]
+            set x [expr {$x + [rppd $name [expr {$x + $w / 2 + 0.3}] [expr {$y + [head $name] + 0.4}] $dirs] + 1.2}]
+        } elseif {[device $name model] eq "cap_cmim"} {
+            set x [expr {$x + [mim $name $x $y] + 1.6}]
+        } else {
+            set x [expr {$x + [mos $name $x $y $down] + 1.6}]
+        }
+    }
+    return $x
+}
+proc row_height {names} {
+    set h 0
+    foreach name $names {
+        switch [device $name model] {
+            rppd     { set h [expr {max($h, 2 * [head $name] + 1.0)}] }
+            cap_cmim { set h [expr {max($h, [device $name l] + 1.6)}] }
+            default  { set h [expr {max($h, [mos_height $name])}] }
+        }
+    }
+    return $h
+}
+
+# Bands of upper metal: Metal5 and TopMetal1, TopMetal2 too where units reach it from afar
+proc band {net y1 y2 top} {
+    set ::bands($net) [list $y1 $y2 $top]
+    return $y2
+}
+
+# Drain fingers of a tail run into its band and climb there to Metal5
+proc tail {name x y band down} {
+    lassign $::bands($band) b1 b2
+    set limit [expr {$y < $b1 ? $b2 - 0.5 : $b1 + 0.5}]
+    set w [mos $name $x $y $down $band $limit]
+    foreach t $::taps($band) {
+        lassign $t tx ty
+        if {[info exists ::tapdone($band,$tx)]} continue
+        set ::tapdone($band,$tx) 1
+        lappend ::reach($band) $tx
+        set edge [expr {$y < $b1 ? $b1 + 0.3 : $b2 - 0.3}]
+        stack 2 5 [expr {$tx - 0.3}] $edge [expr {$tx + 0.3}] $ty
+    }
+    return $w
+}
+
+# Head of a ladder resistor into its band: a plate of Metal1 to Metal5 over the band, and
+# Metal1 and Metal2 from a head that lies outside it
+proc plate {bus name xc w y} {
+    lassign $::bands($bus) b1 b2
+    set x1 [expr {$xc - $w / 2 + 0.05}]
+    set x2 [expr {$xc + $w / 2 - 0.05}]
+    set ya [expr {$b1 + 0.3}]
+    set yb [expr {$b2 - 0.3}]
+    set run 0
+    # the head's own cuts keep the plate's 0.5 um away
+    if {$y > $b2} {
+        rect m1 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}]
+        rect m2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}]
+        stack 1 2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y - 0.5}]
+        set run [expr {$y - $b2}]
+        set ya [expr {max($ya, $yb - $::depth)}]
+    } elseif {$y < $b1} {
+        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
+        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
+        stack 1 2 $x1 [expr {$y + 0.5}] $x2 [expr {$b1 + 0.5}]
+        set run [expr {$b1 - $y}]
+        set yb [expr {min($yb, $ya + $::depth)}]
+    } elseif {$y - $b1 < $b2 - $y} {
+        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
+        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
+        set ya [expr {$y + 0.5}]
+        set yb [expr {min($yb, $ya + $::depth)}]
+    } else {
+        rect m1 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
+        rect m2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
+        set yb [expr {$y - 0.5}]
+        set ya [expr {max($ya, $yb - $::depth)}]
+    }
+    stack 1 5 $x1 $ya $x2 $yb
+    lappend ::reach($bus) $x1 $x2
+    lappend ::heads($bus) [list $name $xc [expr {$x2 - $x1}] [expr {$yb - $ya}] $run]
+}
+
+# Ladder columns {Ra switch Rb} paired with the replica's by switch gate; through resistors first
+proc columns {switches bus1 bus2 through} {
+    set found {}
+    foreach m $switches {
+        lassign [device $m nets] la gate lb
+        set ra ""; set rb ""
+        foreach r [dict keys $::devices] {
+            set n [lrange [device $r nets] 0 1]
+            if {[device $r model] ne "rppd"} continue
+            if {$bus1 in $n && ($la in $n || $lb in $n)} { set ra $r }
+            if {$bus2 in $n && ($la in $n || $lb in $n)} { set rb $r }
+        }
+        dict set found $gate [list $ra $m $rb]
+    }
+    foreach t $through { dict set found $t [list $t "" ""] }
+    return $found
+}
+proc ohms {name} {
+    # rppd: 260 ohm a square and 35 ohm um a head (resistors_mod.lib, rshspec and rzspec)
+    return [expr {(260.0 * [device $name l] + 70.0) / ([device $name w] + 0.006)}]
+}
+proc span {column} {
+    lassign $column ra m rb
+    set w [expr {[device $ra w] + 0.4}]
+    if {$m ne ""} {
+        set keep $::dry; set ::dry 1; set mark [llength $::pins]
+        set w [expr {max($w, [mos $m 0 0] + 0.2, [device $rb w] + 0.4)}]
+        set ::pins [lrange $::pins 0 [expr {$mark - 1}]]; set ::dry $keep
+    }
+    return $w
+}
+
+# One ladder between the band of bus2 below and that of bus1 above, columns at xs
+proc ladder {order found bus1 bus2 xs ab bm} {
+    lassign $::bands($bus2) - yb
+    lassign $::bands($bus1) yt
+    foreach key $order x $xs {
+        lassign [dict get $found $key] ra m rb
+        set w [device $ra w]
+        set xc [expr {$x + $w / 2 + 0.2}]
+        set ha [head $ra]
+        set yc [expr {$yt + 1.0 - $ha}]
+        if {$m eq ""} {
+            rppd $ra $xc $yc {0 0}
+            plate $bus1 $ra $xc $w [expr {$yc + $ha}]
+            plate $bus2 $ra $xc $w [expr {$yc - $ha}]
+            continue
+        }
+        set mark [llength $::pins]
+        rppd $ra $xc $yc {0 -1} [list $bus1]
+        hand $mark $ab ""
+        plate $bus1 $ra $xc $w [expr {$yc + $ha}]
+        set hb [head $rb]
+        set w [device $rb w]
+        set xc [expr {$x + $w / 2 + 0.2}]
+        set yc [expr {$yb - 1.0 + $hb}]
+        rppd $rb $xc $yc {1 0} [list $bus2]
+        hand $mark "" $bm
+        plate $bus2 $rb $xc $w [expr {$yc - $hb}]
+        mos $m [expr {$x + 0.1}] $::switch_y($bus1) [list [net $m 2]]
+        hand $mark $bm $ab
+    }
+}
+
+# Span of a column with its resistors side by side
+proc breadth {column} {
+    lassign $column ra m rb
+    if {$m eq ""} { return [expr {[device $ra w] + 0.4}] }
+    set keep $::dry; set ::dry 1; set mark [llength $::pins]
+    set w [expr {max([device $ra w] + [device $rb w] + 2.4, [mos $m 0 0] + 0.2)}]
+    set ::pins [lrange $::pins 0 [expr {$mark - 1}]]; set ::dry $keep
+    return $w
+}
+
+# One ladder with each column's resistors side by side: heads of bus1 in the far band, of
+# bus2 in the near band below it, so that no head crosses the other band; switches at ys
+# below the channel chan
+proc beside {order found bus1 bus2 xs ys chan} {
+    set top1 [expr {[lindex $::bands($bus1) 0] + 0.2}]
+    set top2 [expr {[lindex $::bands($bus2) 0] + 0.2}]
+    foreach key $order x $xs {
+        lassign [dict get $found $key] ra m rb
+        set wa [device $ra w]
+        set ha [head $ra]
+        set xa [expr {$x + $wa / 2 + 0.2}]
+        if {$m eq ""} {
+            rppd $ra $xa [expr {$top1 - $ha}] {0 0} "" [list $bus1 $bus2]
+            plate $bus1 $ra $xa $wa $top1
+            plate $bus2 $ra $xa $wa [expr {$top1 - 2 * $ha}]
+            continue
+        }
+        set mark [llength $::pins]
+        rppd $ra $xa [expr {$top1 - $ha}] {0 -1} "" [list $bus1 [lsearch -inline -not [lrange [device $ra nets] 0 1] $bus1]]
+        plate $bus1 $ra $xa $wa $top1
+        set wb [device $rb w]
+        set hb [head $rb]
+        set xb [expr {$xa + $wa / 2 + 2.0 + $wb / 2}]
+        rppd $rb $xb [expr {$top2 - $hb}] {0 -1} "" [list $bus2 [lsearch -inline -not [lrange [device $rb nets] 0 1] $bus2]]
+        plate $bus2 $rb $xb $wb $top2
+        hand $mark $chan ""
+        set mark [llength $::pins]
+        mos $m [expr {$x + 0.1}] $ys
+        hand $mark "" $chan
+    }
+}
+
+# ---- floorplan, bottom up ----------------------------------------------------------------
+# Bias and steering MOS; diodes and gate drivers; converters under EC2; the replica ladder
+# with its tails; the switch drivers; the main ladder with the tails; the pair; the loads.
+set e1  [net [lindex [members Qm] 0] 2]
+set e2  [net [lindex [members Qm] end] 2]
+set ec1 [net [lindex [members Qc] 0] 2]
+set ec2 [net [lindex [members Qc] end] 2]
+proc on {names index value} { lmap n $names { if {[net $n $index] ne $value} continue; set n } }
+
+proc build {} {
+    global e1 e2 ec1 ec2 band replica
+    set ::pins {}
+    foreach a {chanpins emitters heads taps tapdone bands reach} { array unset ::$a }
+    set unit 6.7
+
+    # main and replica columns side by side, the largest conductance in the middle
+    set main [columns [members Ms] $e1 $e2 [members Re]]
+    set copy [columns [members Mrs] $ec1 $ec2 [members Rr]]
+    set keys [lmap m [members Ms] { net $m 1 }]
+    set ranked [lsort -real -decreasing -index 0 [lmap k $keys { list [expr {1.0 / [ohms [lindex [dict get $main $k] 0]]}] $k }]]
+    set order {}
+    foreach item $ranked i [lsearch -all $ranked *] { if {$i % 2} { lappend order [lindex $item 1] } else { set order [linsert $order 0 [lindex $item 1]] } }
+    set through [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end]
+    set order [concat $through $order]
+    set copy_key [lindex [members Rr] 0]
+    set widths [lmap k $order { expr {max([breadth [dict get $main $k]], [span [dict get $copy [expr {$k in $keys ? $k : $copy_key}]]]) + 1.6} }]
+    set pair_w [expr {$unit * (([llength [members "Qm|Qs"]] + 1) / 2 + 2)}]
+    set lead [expr [join [lrange $widths 0 [expr {[llength $through] - 1}]] +]]
+    set switched [expr [join [lrange $widths [llength $through] end] +]]
+    set x0 [expr {max(0, $pair_w / 2 - $switched / 2 - $lead)}]
+    set mid [expr {$x0 + $lead + $switched / 2}]
+    set xs {}
+    set x $x0
+    foreach w $widths { lappend xs $x; set x [expr {$x + $w}] }
+    set xtail [expr {$x + 0.6}]
+    set left [expr {$mid - $pair_w / 2}]
+    set copy_order [lmap k $order { expr {$k in $keys ? $k : [lindex [members Rr] 0]} }]
+
+    # steering and bias MOS, rppd feeds
+    set y 0
+    set misc [concat [members Mpb] [members Mnb] [members Rfd] [members Mp] [mims] [members Mf]]
+    set mark [llength $::pins]
+    set keep $::dry; set ::dry 1
+    set x [expr {$xtail + 28 - [row $misc 0 0]}]
+    set ::dry $keep; set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
+    row $misc [expr {max(0, $x)}] 0.8
+    hand $mark "" m
+    set y [channel m [expr {0.8 + [row_height $misc]}]]
+
+    # diodes and gate drivers: collector and emitter up, base down
+    set yc [expr {$y + 3.45}]
+    set mark [llength $::pins]
+    set x [expr {$xtail - $unit * ([llength [members "Qd|Qf"]] + 2) + $unit}]
+    set x [expr {max($x, $unit / 2)}]
+    foreach name [concat [list ""] [centroid [members Qd]] [list ""] [centroid [members Qf]] [list ""]] {
+        npn $name $x $yc 0 -1
+        set x [expr {$x + $unit}]
+    }
+    hand $mark m q
+    set y [channel q [expr {$yc + 3.8}]]
+
+    # converters, flipped: collector and base down, emitters up to EC2 or on TopMetal2 to EC1
+    set yc [expr {$y + 3.8}]
+    set mark [llength $::pins]
+    set x [expr {$mid - $unit * ([llength [members Qc]] + 2) / 2.0 + $unit / 2}]
+    foreach name [concat [list ""] [centroid [members Qc]] [list ""]] {
+        npn $name $x $yc 1 -1 band
+        set x [expr {$x + $unit}]
+    }
+    hand $mark q ""
+    set y [band $ec2 [expr {$yc + 3.7}] [expr {$yc + 3.7 + $replica}] 6]
+
+    # replica ladder and its tails
+    set yb $y
+    set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $copy_order { lassign [dict get $copy $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
+    set y [channel rb [expr {$yb + $hb + 0.4}]]
+    set ::switch_y($ec1) [expr {$y + 0.3}]
+    set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members Mrs] {mos_height $m}]]}]
+    set y [channel ra $y]
+    set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $copy_order { lassign [dict get $copy $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
+    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members Mr] 0]] + 5.0)}]
+    set ::bands($ec1) [list $yt [expr {$yt + $replica}] 7]
+    ladder $copy_order $copy $ec1 $ec2 $xs ra rb
+    set x $xtail
+    foreach name [members Mr] {
+        set mark [llength $::pins]
+        if {[net $name 0] eq $ec2} {
+            tail $name $x [expr {$yb + 0.8}] $ec2 ""
+            hand $mark "" r2
+        } else {
+            set top [expr {$yt - 1.4 - [mos_height $name]}]
+            tail $name $x $top $ec1 VEE
+            hand $mark r2 r1
+        }
+    }
+    channel r2 [expr {$yb + 0.8 + [mos_height [lindex [members Mr] 0]]}]
+    channel r1 [expr {$yt - 1.3}]
+    set y [band $ec1 $yt [expr {$yt + $replica}] 7]
+
+    # switch drivers under their columns: PMOS row, then NMOS row
+    foreach kind {pmos nmos} c {dp dn} {
+        set mark [llength $::pins]
+        set x [lindex $xs 0]
+        foreach k $order xk $xs {
+            if {$k ni $keys} continue
+            set x [expr {max($x, $xk)}]
+            set mo [lmap d [members Mo] { if {[net $d 0] ne $k} continue; set d }]
+            set mi [lmap d [members Mi] { if {[net $d 0] ne [net [lindex $mo 0] 1]} continue; set d }]
+            foreach name [concat $mi $mo] { if {[string match *$kind [device $name model]]} { set x [row [list $name] $x [expr {$y + 1.2}]] } }
+        }
+        set y [expr {$y + 1.2 + [row_height [members "Mi|Mo"]]}]
+        hand $mark "" $c
+        set y [channel $c $y]
+    }
+
+    # main ladder under the E2 and E1 bands, switches below, tails at the right
+    set ys [expr {$y + 0.3}]
+    set y [expr {$ys + [tcl::mathfunc::max {*}[lmap m [members Ms] {mos_height $m}]]}]
+    set y [channel lab $y]
+    set ylo [expr {$y + 0.4}]
+    set tall [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]]
+    set tails [members Mt]
+    set yt [channel t [expr {$ylo + [mos_height [lindex $tails 0]] + 0.1}]]
+    set yh [expr {max($ylo + $tall + 0.6, $yt + 0.5)}]
+    set n1 [expr {$yh - 0.2}]
+    set ::bands($e2) [list $n1 [expr {$n1 + $::near}] 7]
+    set f1 [expr {$n1 + $::near + 2.5}]
+    set ::bands($e1) [list $f1 [expr {$f1 + $::far}] 6]
+    beside $order $main $e1 $e2 $xs $ys lab
+    set x $xtail
+    foreach a [on $tails 0 $e1] b [on $tails 0 $e2] {
+        foreach name [list $a $b] {
+            if {$name eq ""} continue
+            set mark [llength $::pins]
+            set x [expr {$x + [tail $name $x $ylo [net $name 0] VEE] + 1.6}]
+            hand $mark lab t
+        }
+    }
+    set xend $x
+    set y [expr {$f1 + $::far}]
+
+    # pair: two common-centroid rows, sense units in the middle, a dummy at each end
+    set units [centroid [members "Qm|Qs"] Qs]
+    set cols [expr {[llength $units] / 2}]
+    set y [channel lo $y]
+    set y1 [expr {$y + 3.8}]
+    set y0 [expr {$y1 + 3.4}]
+    set y [channel mid $y0]
+    set y0 [expr {$y + 3.4}]
+    set mark [llength $::pins]
+    for {set c -1} {$c <= $cols} {incr c} {
+        set x [expr {$left + $unit / 2 + $unit * ($c + 1)}]
+        # row 0 takes A B B A from the order, row 1 the opposite side in the same column
+        set a [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c}]] : ""}]
+        set b [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c + 1}]] : ""}]
+        if {$a ne "" && [side $a] != [expr {(($c + 1) / 2) % 2 ? 2 : 1}]} { lassign [list $b $a] a b }
+        set start [llength $::pins]
+        npn $a $x $y0 0 -1 band 1.2
+        hand $start mid hi
+        set start [llength $::pins]
+        npn $b $x $y1 1 1 band -1.2
+        hand $start lo mid
+    }
+    set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
+    set y [channel hi [expr {$y0 + 3.8}]]
+
+    # loads over the collectors, pins down
+    set mark [llength $::pins]
+    set loads [centroid [members Rc]]
+    set w [expr [join [lmap r $loads { expr {[device $r w] + 3.2} }] +]]
+    row $loads [expr {$mid - $w / 2}] $y [lsort -unique [concat {*}[lmap r $loads { device $r nets }]]]
+    hand $mark hi ""
+    set ::top [expr {$y + [row_height $loads]}]
+    set ::width [expr {max($left + $pair_w, $xend, $xtail + 30)}]
+}
+
+# ---- routing ---------------------------------------------------------------------------
+# Metal4 of trunks and stacks: a trunk keeps 0.4 um from any other
+set m4 {}
+proc free {x w y1 y2} {
+    foreach r $::m4 {
+        lassign $r a b c d
+        if {$x + $w / 2 + 0.4 > $a && $x - $w / 2 - 0.4 < $b && $y2 + 0.4 > $c && $y1 - 0.4 < $d} { return 0 }
+    }
+    return 1
+}
+# stacks that reach Metal4 are kept as obstacles for the trunks
+rename stack paint_stack
+proc stack {from to x1 y1 x2 y2} {
+    if {$from <= 4 && $to >= 4} { lappend ::m4 [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] }
+    paint_stack $from $to $x1 $y1 $x2 $y2
+}
+
+# Supplies run on trunks at the right edge; other nets on a trunk near their pins' middle
+proc trunks {} {
+    set found {}
+    set edge [expr {$::width + 1.0}]
+    foreach c [array names ::chanpins] { foreach p $::chanpins($c) { dict lappend found [lindex $p 0] [list $c [lindex $p 1]] } }
+    set out {}
+    dict for {n list} $found {
+        set chans [lsort -unique [lmap i $list {lindex $i 0}]]
+        if {[llength $chans] < 2 && $n ni $::power} continue
+        set ys [lmap c $chans { set ::chany($c) }]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys]}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]
+        set w [wide $n]
+        if {$n in $::power} {
+            set x [expr {$edge + $w / 2}]
+            set edge [expr {$edge + $w + 0.8}]
+        } else {
+            set xs [lsort -real [lmap i $list {lindex $i 1}]]
+            set mid [lindex $xs [expr {[llength $xs] / 2}]]
+            for {set i 0} {$i < 2000} {incr i} {
+                set x [expr {$mid + ($i % 2 ? 1 : -1) * ($i / 2) * 0.1}]
+                if {[free $x $w $y1 $y2]} break
+            }
+        }
+        set x [grid $x]
+        lappend ::m4 [list [expr {$x - $w / 2}] [expr {$x + $w / 2}] $y1 $y2]
+        dict set out $n [list $x $chans]
+    }
+    return $out
+}
+
+proc route {} {
+    set trunks [trunks]
+    set ends {}
+    foreach c [array names ::chanpins] {
+        lassign [pack $c $trunks] tracks height
+        if {[info exists ::chanh($c)] && $height > $::chanh($c) + 0.65} { error "channel $c needs $height um" }
+        set ::chanh($c) [expr {max($height, [info exists ::chanh($c)] ? $::chanh($c) : 0)}]
+        if {$::dry} continue
+        dict for {n t} $tracks {
+            lassign $t ty a b
+            set ty [grid [expr {$::chany($c) + $ty}]]
+            set half [expr {[wide $n] / 2}]
+            rect m3 [expr {min($a - 0.15, ($a + $b) / 2 - 0.3)}] [expr {$ty - $half}] [expr {max($b + 0.15, ($a + $b) / 2 + 0.3)}] [expr {$ty + $half}]
+            dict set ::track($n) $c $ty
+            if {[dict exists $trunks $n]} {
+                set x [lindex [dict get $trunks $n] 0]
+                rect via3 [expr {$x - $half + 0.05}] [expr {$ty - $half + 0.05}] [expr {$x + $half - 0.05}] [expr {$ty + $half - 0.05}]
+                dict lappend ends $n $ty
+            }
+        }
+        # straps: Metal2 from each pin to its track; close ones of a net share a via
+        set done {}
+        foreach p [lsort -real -index 1 $::chanpins($c)] {
+            lassign $p n x y dir
+            set ty [dict get $::track($n) $c]
+            set half [expr {[wide $n] / 2}]
+            set y1 [expr {$y - $dir * 0.1}]
+            set y2 [expr {$ty + $dir * 0.15}]
+            if {abs($y2 - $y1) < 0.5} { set y2 [expr {$y1 + ($y2 >= $y1 ? 0.5 : -0.5)}] }
+            rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            if {[dict exists $done $n] && abs([dict get $done $n] - $x) < 0.8} {
+                set o [dict get $done $n]
+                rect m2 [expr {min($o, $x) - 0.15}] [expr {$ty - 0.15}] [expr {max($o, $x) + 0.15}] [expr {$ty + 0.15}]
+                rect via2 [expr {min($o, $x) - 0.1}] [expr {$ty - 0.1}] [expr {max($o, $x) + 0.1}] [expr {$ty + 0.1}]
+            } else {
+                rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+            }
+            dict set done $n $x
+        }
+    }
+    if {$::dry} return
+    dict for {n v} $trunks {
+        lassign $v x
+        set ys [dict get $ends $n]
+        set half [expr {[wide $n] / 2}]
+        rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
+        set ::trunk($n) [list $x [tcl::mathfunc::min {*}$ys]]
+    }
+}
+
+# Bands across the block, and the emitter straps: Metal5 to a near band, TopMetal2 to a far one
+proc bands {} {
+    foreach bus [array names ::bands] {
+        lassign $::bands($bus) y1 y2 top
+        set xs [concat $::reach($bus) [lmap e [expr {[info exists ::emitters($bus)] ? $::emitters($bus) : {}}] { lindex $e 0 }]]
+        set ::bandx($bus) [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
+        paint_stack 5 $top $::bandx($bus) $y1 [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] $y2
+        foreach e [expr {[info exists ::emitters($bus)] ? $::emitters($bus) : {}}] {
+            lassign $e x y
+            set to [expr {$y < $y1 ? $y1 + 0.5 : $y2 - 0.5}]
+            if {$top == 6} {
+                rect m5 [expr {$x - 0.45}] $y [expr {$x + 0.45}] $to
+            } else {
+                paint_stack 5 7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+                rect m7 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $to
+            }
+        }
+    }
+}
+
+# ---- passes ------------------------------------------------------------------------------
+set top vga_core
+gds readonly true
+gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load $top -silent
+foreach pass {1 0} {
+    set dry $pass
+    set m4 {}
+    array unset track
+    build
+    route
+}
+bands
+
+# ---- ports -------------------------------------------------------------------------------
+proc spot {net} {
+    set c [lindex [dict keys $::track($net)] 0]
+    set x [lindex [lsort -real [lmap p $::chanpins($c) { if {[lindex $p 0] ne $net} continue; lindex $p 1 }]] 0]
+    return [list $x [dict get $::track($net) $c]]
+}
+set index 0
+foreach net $ports {
+    if {[info exists trunk($net)]} {
+        lassign $trunk($net) x y
+        set layer m4
+    } elseif {[info exists track($net)]} {
+        lassign [spot $net] x y
+        set layer m3
+    } else { error "port $net is not drawn" }
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make [incr index]
+}
+foreach net [array names track] {
+    if {$net in $ports} continue
+    lassign [spot $net] x y
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c m3
+}
+foreach bus [array names bands] {
+    set x [grid [expr {$bandx($bus) + 0.2}]]
+    box values ${x}um [grid [expr {[lindex $bands($bus) 0] + 0.2}]]um ${x}um [grid [expr {[lindex $bands($bus) 0] + 0.2}]]um
+    label $bus c m5
+}
+
+# ---- degeneration straps -----------------------------------------------------------------
+# Band metal from the emitter centroid to each head, the head's Metal1 and Metal2 run to the
+# band, and the four cut arrays of its plate up to Metal5.
+proc parallel {levels} { set g 0; foreach i $levels { set g [expr {$g + 1.0 / $::sheet(m$i)}] }; return [expr {1.0 / $g}] }
+proc cuts {w h} { return [expr {max(1, floor(($w + 0.19) / 0.48) * floor(($h + 0.19) / 0.48))}] }
+set main_g 0; set copy_g 0
+foreach name [members Re] { set main_g [expr {$main_g + 1.0 / [ohms $name]}] }
+foreach name [members Rr] { set copy_g [expr {$copy_g + 1.0 / [ohms $name]}] }
+set ratio [expr {$copy_g > 0 ? $main_g / $copy_g : 1.0}]
+set over 0
+foreach bus [list $e1 $e2 $ec1 $ec2] limit [list $budget $budget [expr {$budget * $ratio}] [expr {$budget * $ratio}]] {
+    lassign $bands($bus) y1 y2 level
+    set sheet_band [parallel [lrange {5 6 7} 0 [expr {$level - 5}]]]
+    set xs [lmap e $emitters($bus) {lindex $e 0}]
+    set centre [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    foreach h $heads($bus) {
+        lassign $h name xc w depth run
+        set r [expr {$sheet_band * abs($xc - $centre) / ($y2 - $y1) + [parallel {1 2}] * $run / $w}]
+        foreach v {via1 via2 via3 via4} { set r [expr {$r + $cut($v) / [cuts [expr {$w - 0.1}] [expr {$depth - 0.1}]]}] }
+        puts [format "strap %-4s %-8s %5.1f um from the emitter centroid: %.3f ohm (limit %.3f)" $bus $name [expr {abs($xc - $centre)}] $r $limit]
+        if {$r > $limit} { set over 1 }
+    }
+}
+if {$over} { puts "strap: some strap is over its limit" }
+
+# ---- output ------------------------------------------------------------------------------
+select top cell
+puts "vga_core.tcl: [llength [dict keys $devices]] instances, box [box values]"
+file mkdir [file dirname $out]
+gds write $out.gds
+
+# Magic writes rppd without EXTBlock (111/0), and without it the kit's extraction sees no
+# resistor: add it over each rppd cell's poly, grown 0.18 um as Magic's own output rule says.
+set extblock {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+poly, body, block = ly.layer(5, 0), ly.layer(128, 0), ly.layer(111, 0)
+for cell in ly.each_cell():
+    if cell.name.startswith("rppd") and not cell.shapes(body).is_empty():
+        cell.shapes(block).insert((db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))).merged().sized(int(0.18 / ly.dbu)))
+ly.write(sys.argv[1])
+}
+exec $env(PYTHON_EXE) -c $extblock $out.gds
