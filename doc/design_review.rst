@@ -125,9 +125,165 @@ The table below lists every finding with its current state.
        the input. Own rows hold the gain and step errors at 1.50 and 1.60 V in.
      - ac (gain_code_input_cm, gain_step_input_cm)
 
-3. Runs not made yet
-====================
+3. Review of the first circuit
+==============================
 
-The crossings that the specification asks for before the corners close (slow and cold, fast and
-hot at 2.375 V, wcs npn13G2 against bcs rppd and the reverse) have run only on the common-mode
-block bench. They have not run on the whole amplifier.
+The landed first circuit was read as netlists, benches and operating points at the five corners,
+and its mismatch was split by device group. The cases below came out of that reading. Numbers
+in the third column are from the rebuilt schematic unless they say otherwise; the runs are
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9
+     - Offset 3.9 mV: the correction's sense units, replica diodes and converters give 3.3 mV at
+       unity gain, the short tails 1.5 mV, the pair 1.6 mV.
+     - blocks offset
+     - Partly fixed, still open and listed. Four sense units, four replica diodes at the pair's
+       density and eight converter units a side, twelve main units: OFFSET_NOW mV. The budget
+       (doc/correction_budget.rst) shows why the replica chain cannot reach 1.7 mV with unit
+       counts that the node capacitance allows.
+     - mm, 40 samples (offset); group split in doc/correction_budget.rst
+   * - 10
+     - Gain mismatch 1.5 %: the VGON hold gives 1.05 %, because the switches are 60 % of their
+       branches.
+     - blocks gain_mismatch
+     - Partly fixed, still open and listed. The hold's reference switch is four times the area,
+       its drop 60 mV instead of 30 mV, its feeds longer, and the emitter copy two units:
+       GAINMM_NOW % in all, vga_bias alone BIAS_NOW %.
+     - mm, 40 samples (gain_mismatch)
+   * - 11
+     - The correction strength follows VCC: the replica ladder sits at VCC less two Vbe, so code 7
+       is 0.5 dB low at typical process and 2.625 V, and no corner pairs the typical process with a
+       supply end.
+     - blocks gain_code
+     - Rows added, fix partial, still open and listed. gain_code_supply, gain_step_supply and
+       bandwidth_supply run every corner at 2.375 and 2.625 V. The replica switches now take
+       REPSHARE of their branch instead of 70 %, which cut the spread; a gate rail of their
+       own, held at the replica's common mode, is not built.
+     - ac with ``at = {vdd = [2.375, 2.625]}``
+   * - 12
+     - Bandwidth is judged only at 1.55 V in; at 1.60 V it is 5.79 GHz at typical.
+     - blocks bandwidth
+     - Row added (bandwidth_input_cm), still open and listed.
+     - ac with ``at = {vicm = [1.50, 1.60]}``
+   * - 13
+     - Capacitance-only extraction misses the strap resistance in the code-7 degeneration
+       (0.77 ohm a side is 0.3 dB at 44 ohm).
+     - risks the extracted gain rows
+     - Open and listed. layout/vga_core.tcl prints each strap's resistance from its own geometry
+       (sheet and via resistances of the kit's Magic extraction rules): STRAPS ohm a side against
+       the 0.15 ohm budget, equal on both sides within 0.04 ohm. They are not in the extracted
+       netlist and no trim on the extracted netlist has been made.
+     - layout script printout (``make layout``)
+   * - 14
+     - The converter loop has no stability row, code 0 rings, and the 500 MHz sine of the Vce row
+       hides the collector overshoot.
+     - risks stability, vce_max
+     - Fixed. A Tian probe between the tail-gate driver and the replica tail gate (ports GT and
+       GR of vga_core, joined at the top level) gives the own row converter_phase_margin, at
+       least 55 degrees at codes 0 and 7 at every corner. Fast_cold had 41.6 degrees; 30 fF on
+       each loop node Y brought it to PM_NOW. The op bench drives full-scale steps with 25 ps
+       edges and prints overshoot_pct at codes 0 and 7.
+     - stb (converter_phase_margin); op (vce_max, overshoot_pct)
+   * - 15
+     - Ladder branches drawn with l under w and replica resistors near minimum size cannot be
+       matched in common-centroid rows.
+     - risks extracted gain and gain_mismatch
+     - Not built, listed. The ladder, its replica and the loads are still single rppd devices of
+       different sizes. The drawn core places them in rows, not in units.
+     - signoff/pending (ladder_units)
+
+4. Review of the correction budget
+==================================
+
+doc/correction_budget.rst was given with the specification to a reviewer who had no part in it.
+It worked the budget through the netlist with about 30 nominal operating points at code 7 and
+one-group perturbations (1 % of area, 1 % of width, one sigma of length), and ran no mismatch
+bench. Its findings and what was done with them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The gain column did not add up: the table put vga_bias at 1.07 % from an older run, the
+       text claimed 0.5 %, and without the hold the rest still gave 0.93 %.
+     - blocks gain_mismatch
+     - Fixed in the document: the split was run again on the rebuilt netlist and the text states
+       that the gain budget does not close.
+     - group split, section 6 of the budget
+   * - B2
+     - The loop source Mp enters at about 55 ohm (three times through the replica tail, plus the
+       converter Vbe), not 20 ohm; its length draw alone gives 0.76 mV.
+     - blocks offset
+     - Document fixed. Longer Mp not built, because its drain capacitance sets the loop's speed.
+     - one-group perturbation at typical
+   * - B3
+     - The tails' largest draw is length (3 nm on 0.45 um), not threshold; the replica tail enters
+       at 31 ohm and a tail finger at 15 ohm.
+     - risks offset
+     - Document fixed. Longer tails at the same W/L not built: twice the width on E and four
+       times the gate area on GT cost bandwidth.
+     - one-group perturbation at typical
+   * - B4
+     - Sense units are not a one-for-one voltage group: a 1 % area draw moves the offset by
+       0.29 Vt, because their density term and their share of the current cancel.
+     - risks offset
+     - Document fixed; unit count goes to the diodes and converters.
+     - one-group perturbation at typical
+   * - B5
+     - Section 4 blamed the loop gain for the slow_hot loss, but slow has the same loop gain and
+       is only 0.13 dB low, while fast is 0.70 dB low with the highest loop gain. The cause is the
+       replica switches' on-resistance, which no loop holds, and temperature on the replica
+       ladder.
+     - blocks gain_code
+     - Document fixed. The replica switch share was lowered; the rail of their own is not built.
+     - ac at every corner
+   * - B6
+     - Input common mode was missing: VGON follows it, EC does not, so code 7 moves 0.69 dB
+       between 1.50 and 1.60 V at typical.
+     - blocks gain_code_input_cm
+     - Document fixed; the lower replica switch share reduces it (section 4 of the budget).
+     - ac with ``at = {vicm = [1.50, 1.60]}``
+   * - B7
+     - Mp is in triode at typical too (0.48 V of Vsd against 0.62 V of Vdsat).
+     - risks gain_code, bandwidth
+     - Document fixed; not changed in the circuit.
+     - operating point
+   * - B8
+     - The bandwidth section's own poles give about 7 GHz together, so the uncorrected 10 GHz
+       needs the peaking named.
+     - risks bandwidth
+     - Document fixed with the uncorrected response at slow_hot.
+     - ac with the replica ladder opened
+   * - B9
+     - 48.0 mW was not supported by the netlist then under review (45.8 mW).
+     - documentation
+     - The figure now comes from the pwr bench of the final netlist, whose gate drivers run at
+       1.5 mA.
+     - pwr
+   * - B10
+     - Arithmetic: the offset budget column's root sum and the diode density were misstated.
+     - documentation
+     - Document fixed.
+     - 
+
+5. Runs
+=======
+
+The crossings that the specification asks for before the corners close run as ``make
+crossings`` on the whole amplifier and both block benches; doc/crossings.rst holds the table of
+the last run.

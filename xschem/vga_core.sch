@@ -33,28 +33,28 @@ C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qs1[3:0] model=npn13G2 spiceprefix=X N
 C {sg13g2_pr/npn13G2.sym} 700 -180 0 0 {name=Qd1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[2:0] l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.924e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.922e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=4.995e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.82u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=4.995e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=3.836e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=15.15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=3.836e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=2.913e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=3.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=15.16u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=3.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=2.911e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=19.55u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=2.913e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.138e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=25.83u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.138e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.546e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=34.23u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.546e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.061e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=46.68u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.061e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.680e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=65.36u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.680e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=2.911e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.136e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=25.85u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.136e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.544e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=34.27u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.544e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.058e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=46.8u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.058e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.676e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=65.62u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.676e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3140 0 0 1 {name=Qm2[11:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[3:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -75,21 +75,21 @@ C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=0.5e-6 l=0.617e-6 model=rppd b
 C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=1e-6 l=1.114e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=6.57u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=1e-6 l=1.114e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=4e-6 l=4.027e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=4e-6 l=4.026e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=8.47u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=4e-6 l=4.027e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=8e-6 l=6.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=11.19u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=8e-6 l=6.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=8e-6 l=4.638e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=14.83u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=8e-6 l=4.638e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=8e-6 l=3.328e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=20.23u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=8e-6 l=3.328e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=8e-6 l=2.300e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=28.32u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=8e-6 l=2.300e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=4e-6 l=4.026e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=8e-6 l=6.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=8e-6 l=6.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=8e-6 l=4.632e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=14.85u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=8e-6 l=4.632e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=8e-6 l=3.319e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=20.28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=8e-6 l=3.319e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=8e-6 l=2.289e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=28.44u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=8e-6 l=2.289e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -717,10 +717,3 @@ T {replica switches at 1.3 x their scaled width (85 % correction)} 1635 1970 0 0
 T {---- switch drivers: ladder switch gates at VGON or VEE ----} 160 2500 0 0 0.35 0.35 {}
 T {input inverters, minimum size} 260 3240 0 0 0.2 0.2 {}
 T {output inverters on VGON: the switch gate is VGON when on} 760 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 1460 0 0 {name=Cy1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 1490 0 0 {name=l900 lab=VEE}
-N 1020 1400 1020 1430 {}
-T {loop compensation, 30 fF} 1035 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3320 1460 0 0 {name=Cy2 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3320 1490 0 0 {name=l901 lab=VEE}
-N 3320 1400 3320 1430 {}
