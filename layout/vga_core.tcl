@@ -13,9 +13,6 @@ array set cut   {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 set budget     0.15
 set band       6.0
 set replica    4.0
-set near       5.0
-set far        5.0
-set depth      4.0
 
 # ---- netlist ---------------------------------------------------------------------------
 proc microns {value} {
@@ -166,8 +163,8 @@ proc head {name} { return $::rhead([resistor_cell [device $name w] [device $name
 
 # rppd standing at (xc, yc); each head not in skip gives a pin toward its dir, and a pin
 # that would cross the body is first jogged past the right side
-proc rppd {name xc yc dirs {skip ""} {nets ""}} {
-    lassign [expr {$nets eq "" ? [device $name nets] : $nets}] a b
+proc rppd {name xc yc dirs {skip ""}} {
+    lassign [device $name nets] a b
     place [resistor_cell [device $name w] [device $name l]] $xc $yc
     set h [head $name]
     set xr [expr {$xc + [device $name w] / 2 + 0.75}]
@@ -279,7 +276,17 @@ proc channel {c y} {
     return [expr {$y + ([info exists ::chanh($c)] ? $::chanh($c) + 0.65 : 1.0)}]
 }
 
-# Tracks of a channel packed left to right: {net {y x1 x2}}, and the height used
+# Differential partner of a net: Y1 and Y2, CP and CN, INP and INN
+proc partner {n} {
+    if {[dict exists {CP CN CN CP INP INN INN INP} $n]} { return [dict get {CP CN CN CP INP INN INN INP} $n] }
+    if {[regexp {^(.*[A-Za-z])([12])$} $n -> stem k]} { return $stem[expr {3 - $k}] }
+    return ""
+}
+
+# Tracks of a channel packed left to right: {net {y x1 x2}}, and the height used.
+# A strap coming down from the row above must not meet one going up from the row below,
+# so a net with a down pin over another net's up pin takes a higher track; partners never
+# take neighbouring tracks where they run side by side.
 proc pack {c {trunks ""}} {
     set spans {}
     foreach p $::chanpins($c) {
@@ -289,22 +296,62 @@ proc pack {c {trunks ""}} {
         if {[dict exists $spans $n]} { lassign [dict get $spans $n] sa sb; set a [expr {min($a, $sa)}]; set b [expr {max($b, $sb)}] }
         dict set spans $n [list $a $b]
     }
+    # vertical constraints: below(n) holds the nets whose tracks must lie under n's
+    set below {}
+    foreach n [dict keys $spans] { dict set below $n {} }
+    foreach p $::chanpins($c) {
+        lassign $p n x - dir
+        if {$dir > 0} continue
+        foreach q $::chanpins($c) {
+            lassign $q m xq - dq
+            if {$dq < 0 || $m eq $n || abs($xq - $x) >= 0.65} continue
+            if {$m ni [dict get $below $n]} { dict lappend below $n $m }
+        }
+    }
+    # nets in name order, each after the nets it must stand over
+    set order {}
+    set left [lsort [dict keys $spans]]
+    while {[llength $left]} {
+        set ready ""
+        foreach n $left {
+            set wait 0
+            foreach m [dict get $below $n] { if {$m ni $order} { set wait 1 } }
+            if {!$wait} { set ready $n; break }
+        }
+        if {$ready eq ""} { error "channel $c: crossing straps of [join $left {, }] need a dogleg" }
+        lappend order $ready
+        set left [lsearch -all -inline -not -exact $left $ready]
+    }
     set rows {}
     set tracks {}
-    foreach n [lsort [dict keys $spans]] {
+    foreach n $order {
         lassign [dict get $spans $n] a b
-        for {set r 0} {$r < [llength $rows]} {incr r} {
+        set r 0
+        foreach m [dict get $below $n] { set r [expr {max($r, [lindex [dict get $tracks $m] 0] + 1)}] }
+        set mate [partner $n]
+        for {} {$r < [llength $rows]} {incr r} {
             set free 1
             foreach seg [lindex $rows $r] { lassign $seg sa sb sw; if {$a < $sb + 1.2 && $b > $sa - 1.2 || ($sw != [wide $n])} { set free 0 } }
+            foreach k [list [expr {$r - 1}] [expr {$r + 1}]] {
+                if {$k < 0 || $k >= [llength $rows]} continue
+                foreach seg [lindex $rows $k] { lassign $seg sa sb sw sn; if {$sn eq $mate && $a < $sb && $b > $sa} { set free 0 } }
+            }
             if {$free} break
         }
-        if {$r == [llength $rows]} { lappend rows {} }
-        lset rows $r [concat [lindex $rows $r] [list [list $a $b [wide $n]]]]
+        if {$r >= [llength $rows]} {
+            # a new track, one clear of the partner if that lies right under it
+            set r [llength $rows]
+            if {$r > 0} {
+                foreach seg [lindex $rows end] { lassign $seg sa sb sw sn; if {$sn eq $mate && $a < $sb && $b > $sa} { lappend rows {}; incr r } }
+            }
+            lappend rows {}
+        }
+        lset rows $r [concat [lindex $rows $r] [list [list $a $b [wide $n] $n]]]
         dict set tracks $n [list $r $a $b]
     }
     set at 0.35
     set ys {}
-    foreach row $rows { set w [lindex $row 0 2]; lappend ys [expr {$at + $w / 2}]; set at [expr {$at + $w + 0.7}] }
+    foreach row $rows { set w [expr {[llength $row] ? [lindex $row 0 2] : 0.3}]; lappend ys [expr {$at + $w / 2}]; set at [expr {$at + $w + 0.7}] }
     set out {}
     dict for {n v} $tracks { lassign $v r a b; dict set out $n [list [lindex $ys $r] $a $b] }
     return [list $out $at]
@@ -375,23 +422,19 @@ proc plate {bus name xc w y} {
         rect m2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}]
         stack 1 2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y - 0.5}]
         set run [expr {$y - $b2}]
-        set ya [expr {max($ya, $yb - $::depth)}]
     } elseif {$y < $b1} {
         rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
         rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
         stack 1 2 $x1 [expr {$y + 0.5}] $x2 [expr {$b1 + 0.5}]
         set run [expr {$b1 - $y}]
-        set yb [expr {min($yb, $ya + $::depth)}]
     } elseif {$y - $b1 < $b2 - $y} {
         rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
         rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
         set ya [expr {$y + 0.5}]
-        set yb [expr {min($yb, $ya + $::depth)}]
     } else {
         rect m1 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
         rect m2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
         set yb [expr {$y - 0.5}]
-        set ya [expr {max($ya, $yb - $::depth)}]
     }
     stack 1 5 $x1 $ya $x2 $yb
     lappend ::reach($bus) $x1 $x2
@@ -462,48 +505,6 @@ proc ladder {order found bus1 bus2 xs ab bm} {
     }
 }
 
-# Span of a column with its resistors side by side
-proc breadth {column} {
-    lassign $column ra m rb
-    if {$m eq ""} { return [expr {[device $ra w] + 0.4}] }
-    set keep $::dry; set ::dry 1; set mark [llength $::pins]
-    set w [expr {max([device $ra w] + [device $rb w] + 2.4, [mos $m 0 0] + 0.2)}]
-    set ::pins [lrange $::pins 0 [expr {$mark - 1}]]; set ::dry $keep
-    return $w
-}
-
-# One ladder with each column's resistors side by side: heads of bus1 in the far band, of
-# bus2 in the near band below it, so that no head crosses the other band; switches at ys
-# below the channel chan
-proc beside {order found bus1 bus2 xs ys chan} {
-    set top1 [expr {[lindex $::bands($bus1) 0] + 0.2}]
-    set top2 [expr {[lindex $::bands($bus2) 0] + 0.2}]
-    foreach key $order x $xs {
-        lassign [dict get $found $key] ra m rb
-        set wa [device $ra w]
-        set ha [head $ra]
-        set xa [expr {$x + $wa / 2 + 0.2}]
-        if {$m eq ""} {
-            rppd $ra $xa [expr {$top1 - $ha}] {0 0} "" [list $bus1 $bus2]
-            plate $bus1 $ra $xa $wa $top1
-            plate $bus2 $ra $xa $wa [expr {$top1 - 2 * $ha}]
-            continue
-        }
-        set mark [llength $::pins]
-        rppd $ra $xa [expr {$top1 - $ha}] {0 -1} "" [list $bus1 [lsearch -inline -not [lrange [device $ra nets] 0 1] $bus1]]
-        plate $bus1 $ra $xa $wa $top1
-        set wb [device $rb w]
-        set hb [head $rb]
-        set xb [expr {$xa + $wa / 2 + 2.0 + $wb / 2}]
-        rppd $rb $xb [expr {$top2 - $hb}] {0 -1} "" [list $bus2 [lsearch -inline -not [lrange [device $rb nets] 0 1] $bus2]]
-        plate $bus2 $rb $xb $wb $top2
-        hand $mark $chan ""
-        set mark [llength $::pins]
-        mos $m [expr {$x + 0.1}] $ys
-        hand $mark "" $chan
-    }
-}
-
 # ---- floorplan, bottom up ----------------------------------------------------------------
 # Bias and steering MOS; diodes and gate drivers; converters under EC2; the replica ladder
 # with its tails; the switch drivers; the main ladder with the tails; the pair; the loads.
@@ -526,25 +527,26 @@ proc build {} {
     set ranked [lsort -real -decreasing -index 0 [lmap k $keys { list [expr {1.0 / [ohms [lindex [dict get $main $k] 0]]}] $k }]]
     set order {}
     foreach item $ranked i [lsearch -all $ranked *] { if {$i % 2} { lappend order [lindex $item 1] } else { set order [linsert $order 0 [lindex $item 1]] } }
-    set through [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end]
-    set order [concat $through $order]
-    set copy_key [lindex [members Rr] 0]
-    set widths [lmap k $order { expr {max([breadth [dict get $main $k]], [span [dict get $copy [expr {$k in $keys ? $k : $copy_key}]]]) + 1.6} }]
+    set order [concat [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end] $order]
+    set through [lindex $order 0]
+    set order [lrange $order 1 end]
+    lappend order $through
+    set widths [lmap k $order { expr {max([span [dict get $main $k]], [span [dict get $copy [expr {$k in $keys ? $k : [lindex [members Rr] 0]}]]]) + 1.6} }]
+    set columns [expr [join $widths +]]
     set pair_w [expr {$unit * (([llength [members "Qm|Qs"]] + 1) / 2 + 2)}]
-    set lead [expr [join [lrange $widths 0 [expr {[llength $through] - 1}]] +]]
-    set switched [expr [join [lrange $widths [llength $through] end] +]]
-    set x0 [expr {max(0, $pair_w / 2 - $switched / 2 - $lead)}]
-    set mid [expr {$x0 + $lead + $switched / 2}]
+    set x0 [expr {max(0, $pair_w / 2 - $columns / 2)}]
     set xs {}
     set x $x0
     foreach w $widths { lappend xs $x; set x [expr {$x + $w}] }
     set xtail [expr {$x + 0.6}]
-    set left [expr {$mid - $pair_w / 2}]
     set copy_order [lmap k $order { expr {$k in $keys ? $k : [lindex [members Rr] 0]} }]
 
     # steering and bias MOS, rppd feeds
     set y 0
-    set misc [concat [members Mpb] [members Mnb] [members Rfd] [members Mp] [mims] [members Mf]]
+    # each loop capacitor beside its loop source, on the side away from the other
+    lassign [members Mp] mp1 mp2
+    lassign [lmap m [list $mp1 $mp2] { lmap c [mims] { if {[net $c 0] ne [net $m 0]} continue; set c } }] cy1 cy2
+    set misc [concat [members Mpb] [members Mnb] [members Rfd] $cy1 $mp1 $mp2 $cy2 [members Mf]]
     set mark [llength $::pins]
     set keep $::dry; set ::dry 1
     set x [expr {$xtail + 28 - [row $misc 0 0]}]
@@ -568,7 +570,7 @@ proc build {} {
     # converters, flipped: collector and base down, emitters up to EC2 or on TopMetal2 to EC1
     set yc [expr {$y + 3.8}]
     set mark [llength $::pins]
-    set x [expr {$mid - $unit * ([llength [members Qc]] + 2) / 2.0 + $unit / 2}]
+    set x [expr {$pair_w / 2 - $unit * ([llength [members Qc]] + 2) / 2.0 + $unit / 2}]
     foreach name [concat [list ""] [centroid [members Qc]] [list ""]] {
         npn $name $x $yc 1 -1 band
         set x [expr {$x + $unit}]
@@ -619,31 +621,34 @@ proc build {} {
         set y [channel $c $y]
     }
 
-    # main ladder under the E2 and E1 bands, switches below, tails at the right
-    set ys [expr {$y + 0.3}]
-    set y [expr {$ys + [tcl::mathfunc::max {*}[lmap m [members Ms] {mos_height $m}]]}]
-    set y [channel lab $y]
-    set ylo [expr {$y + 0.4}]
-    set tall [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]]
-    set tails [members Mt]
-    set yt [channel t [expr {$ylo + [mos_height [lindex $tails 0]] + 0.1}]]
-    set yh [expr {max($ylo + $tall + 0.6, $yt + 0.5)}]
-    set n1 [expr {$yh - 0.2}]
-    set ::bands($e2) [list $n1 [expr {$n1 + $::near}] 7]
-    set f1 [expr {$n1 + $::near + 2.5}]
-    set ::bands($e1) [list $f1 [expr {$f1 + $::far}] 6]
-    beside $order $main $e1 $e2 $xs $ys lab
-    set x $xtail
-    foreach a [on $tails 0 $e1] b [on $tails 0 $e2] {
-        foreach name [list $a $b] {
-            if {$name eq ""} continue
+    # main ladder between E2 and E1, tails at the right
+    set yb [expr {$y + $band}]
+    set ::bands($e2) [list $y $yb 7]
+    set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
+    set y [channel lb [expr {$yb + $hb + 0.4}]]
+    set ::switch_y($e1) [expr {$y + 0.3}]
+    set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members Ms] {mos_height $m}]]}]
+    set y [channel la $y]
+    set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
+    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members Mt] 0]] + 5.0)}]
+    set ::bands($e1) [list $yt [expr {$yt + $band}] 6]
+    ladder $order $main $e1 $e2 $xs la lb
+    foreach s {2 1} {
+        set x $xtail
+        foreach name [on [members Mt] 0 [expr {$s == 1 ? $e1 : $e2}]] {
             set mark [llength $::pins]
-            set x [expr {$x + [tail $name $x $ylo [net $name 0] VEE] + 1.6}]
-            hand $mark lab t
+            if {$s == 2} {
+                set x [expr {$x + [tail $name $x [expr {$yb + 0.8}] $e2 ""] + 1.6}]
+                hand $mark "" t2
+            } else {
+                set x [expr {$x + [tail $name $x [expr {$yt - 1.4 - [mos_height $name]}] $e1 VEE] + 1.6}]
+                hand $mark t2 t1
+            }
         }
     }
-    set xend $x
-    set y [expr {$f1 + $::far}]
+    channel t2 [expr {$yb + 0.8 + [mos_height [lindex [members Mt] 0]]}]
+    channel t1 [expr {$yt - 1.3}]
+    set y [expr {$yt + $band}]
 
     # pair: two common-centroid rows, sense units in the middle, a dummy at each end
     set units [centroid [members "Qm|Qs"] Qs]
@@ -655,7 +660,7 @@ proc build {} {
     set y0 [expr {$y + 3.4}]
     set mark [llength $::pins]
     for {set c -1} {$c <= $cols} {incr c} {
-        set x [expr {$left + $unit / 2 + $unit * ($c + 1)}]
+        set x [expr {$unit / 2 + $unit * ($c + 1)}]
         # row 0 takes A B B A from the order, row 1 the opposite side in the same column
         set a [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c}]] : ""}]
         set b [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c + 1}]] : ""}]
@@ -674,10 +679,10 @@ proc build {} {
     set mark [llength $::pins]
     set loads [centroid [members Rc]]
     set w [expr [join [lmap r $loads { expr {[device $r w] + 3.2} }] +]]
-    row $loads [expr {$mid - $w / 2}] $y [lsort -unique [concat {*}[lmap r $loads { device $r nets }]]]
+    row $loads [expr {$pair_w / 2 - $w / 2}] $y [lsort -unique [concat {*}[lmap r $loads { device $r nets }]]]
     hand $mark hi ""
     set ::top [expr {$y + [row_height $loads]}]
-    set ::width [expr {max($left + $pair_w, $xend, $xtail + 30)}]
+    set ::width [expr {max($pair_w, $xtail + 30)}]
 }
 
 # ---- routing ---------------------------------------------------------------------------

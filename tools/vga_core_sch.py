@@ -36,7 +36,7 @@ TAIL_WIDTH = 20.0         # um, l = 0.45 um; narrow to keep the emitters light
 REPLICA_WIDTH = 20.0      # um, replica tail on GR; the replica ladder is TAIL_FINGERS x TAIL_WIDTH / REPLICA_WIDTH times the main one
 LOOP_PMOS_WIDTH = 40.0    # um, carries the loop current, tail / TAIL_FINGERS
 LOOP_MIRROR_WIDTH = 6.0   # um, diode of the loop-current mirror at 0.2 mA
-DRIVER_FEED_OHM = 200.0   # collector feed of the gate drivers, 0.3 V at 1.5 mA
+DRIVER_FEED_OHM = 300.0   # collector feed of the gate drivers, 0.45 V at 1.5 mA
 DRIVER_UNITS = 4          # gate-driver follower units a side
 DRIVER_SINK_UNITS = 15    # NB_CORE units, 100 uA each
 SWITCH_SHARE = 0.6        # switch on-resistance as a share of its branch

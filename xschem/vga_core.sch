@@ -65,7 +65,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 1660 0 0 {name=Mnb l=1u w=8u ng=2 m=1 model=s
 C {sg13g2_pr/npn13G2.sym} 1100 1500 0 0 {name=Qc1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1300 0 0 {name=Mp1 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 1 {name=Qf1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=8e-6 l=5.953e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2060 0 0 {name=Mr1 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=0.5e-6 l=0.942e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
@@ -93,7 +93,7 @@ C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=8e-6 l=2.289e-6 model=rppd bod
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 3460 1250 0 0 {name=Rfd2 w=8e-6 l=5.953e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3460 1250 0 0 {name=Rfd2 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3480 1800 0 1 {name=Mf2 l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3240 2060 0 1 {name=Mr2 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2800 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
