@@ -10,7 +10,9 @@ drystep-vga design review
 ========
 
 The plan was reviewed before design by reading it against the specification and the kit's model
-files, with hand calculation only. A second reading of the plan added four cases (R1 to R4). This
+files, with hand calculation only. A second reading of the plan added four cases (R1 to R4), a
+reading of the first circuit cases 9 to 15, and a review of the correction budget cases B1 to
+B10. This
 table keeps each failing case, its severity, what the design does about it and the run that shows
 it. "Schematic" runs are the sign-off benches of ``signoff/drystep.toml`` on the transistor-level
 schematic at the five corners; the run named in the last column is the one whose figures are
@@ -34,12 +36,13 @@ The table below lists every finding with its current state.
      - A correction set by a fixed device ratio misses the code-7 gain: Vt/I0 and the pair's own
        emitter resistance are not tracked, and the sense devices' area draw gives 2.4 % gain sigma.
      - blocks gain rows
-     - Replica correction: two sense units a side feed replica diodes at the pair's density, so
-       dVbe includes the emitter resistance; a switched rppd replica of Re(k) (three times the
-       main ladder) converts it in a held-current converter whose current goes into a replica of
-       one tail finger. The correction is set to 85 % of full cancellation at code 7, because full
-       cancellation cost 0.7 GHz of bandwidth (doc/failures.rst, 1.7). The hot corners still lose
-       0.7 to 1.3 dB at code 7, so gain_code is open.
+     - Replica correction: four sense units a side feed four replica diodes at the pair's
+       density, so dVbe includes the emitter resistance; a switched rppd replica of Re(k) (about
+       2.7 times the main ladder) converts it in a held-current converter whose current goes into
+       a replica of one tail finger. The correction stays below full cancellation at code 7,
+       because full cancellation cost bandwidth (doc/failures.rst, 1.7). Code 7 is still 1.4 dB
+       low at slow_hot and 0.7 dB low at fast, so gain_code is open (doc/correction_budget.rst,
+       section 4).
      - ac at every corner (gain_code, gain_step); mm (gain_mismatch)
    * - 2
      - Ladder switches gated from VCC: either too large (code-0 peaking) or too weak at slow_hot.
@@ -53,8 +56,9 @@ The table below lists every finding with its current state.
      - Offset at code 7: every npn13G2 instance draws 10 % of area, so a common-centroid quad alone
        gives 2.6 mV.
      - blocks offset
-     - Twelve pair units and six follower units a side, each its own instance. The correction
-       replica adds its own draws (case R1), and the measured sigma is 3.9 mV, so offset is open.
+     - Sixteen pair units (twelve main, four sense) and six follower units a side, each its own
+       instance. The correction replica adds its own draws (case R1); the measured sigma is
+       2.28 mV, so offset is open.
      - mm, 40 samples (offset, offset_stretch)
    * - 4
      - Gain mismatch leaves out the pair's emitter resistance and the correction.
@@ -66,20 +70,21 @@ The table below lists every finding with its current state.
      - risks cm_phase_margin
      - VTOP cannot be the dominant pole when the actuator is in triode (17 to 45 ohm at 2.375 V).
        The loop uses an integrating path through a 3.5 pF capacitor from VTOP to the actuator gate
-       and a proportional current into VTOP; margin is 76 to 77 degrees at every corner.
+       and a proportional current into VTOP; margin is 76.6 to 77.8 degrees at every corner.
      - stb at every corner, codes 0 and 7 (cm_phase_margin)
    * - 6
      - Follower collectors at VCC exceed 1.5 V of Vce at 2.625 V.
      - blocks the Vce rule
      - Follower collectors fed from VTOP through 70 ohm. The gate drivers of the correction got a
-       300 ohm feed for the same reason (doc/failures.rst, 1.3). Largest Vce is 1.42 V.
+       300 ohm feed for the same reason (doc/failures.rst, 1.3). Largest Vce is 1.41 V over
+       full-scale steps at 2.625 V.
      - op at 2.625 V, every corner (vce_max)
    * - 7
      - Actuator room at slow_hot with 1.60 V in: VTOP 2.25 V leaves 0.11 V.
      - risks cm_phase_margin, startup
      - Rc I0 held at 0.40 V (150 ohm, 2.7 mA). The input common mode at 1.50 and 1.60 V has run
-       on the common-mode block bench at every corner (76 to 81 degrees); the whole-circuit stb
-       bench has not yet run at the ends of the input range.
+       on the common-mode block bench and on the whole-circuit stb bench at the crossings
+       (doc/crossings.rst).
      - stb and startup rows; benches/blocks/cmota_stb.sp
    * - 8
      - At slow, code 0, 1.50 V in, the emitters fall to 0.36 V: no npn can sit there and the
@@ -87,16 +92,16 @@ The table below lists every finding with its current state.
      - risks linearity, bandwidth
      - hv NMOS tails driven at their gates by emitter followers; the correction is computed by
        npn13G2 at higher nodes. The op bench prints the least Vce of every npn13G2 and the tails'
-       Vds - Vdsat. Tail margin is 0.13 V or more at 1.55 V in; the ends of the input range are
-       not run yet.
+       Vds - Vdsat. Tail margin is 0.14 V or more at 1.55 V in; the ends of the input range are
+       in doc/crossings.rst.
      - op (tail_margin, vce_min_v); ac (corrected response at every code)
    * - R1
      - Mismatch in the correction replica reaches the input at unity gain: two sense units, two
        diodes and the converter a side add about 3.5 mV.
      - blocks offset
-     - Still open and listed. The measured sigma, 3.9 mV against 2 mV, agrees with the case. More
-       sense and diode units at a lower density, with series rppd standing in for the emitter
-       resistance, is the next step.
+     - Partly fixed, still open and listed. Four sense units, four diodes and eight converters a
+       side brought the sigma from 3.9 mV to 2.28 mV. The budget (doc/correction_budget.rst)
+       shows what is left.
      - mm, 40 samples (offset)
    * - R2
      - The start-up row passes when the VGON loop never starts or the CM loop sticks at a rail.
@@ -110,10 +115,11 @@ The table below lists every finding with its current state.
    * - R3
      - No row holds the extracted core to the gain limits, because only kind models runs them.
      - blocks the extracted gain limits
-     - Not built yet. The core is not drawn; the pending list carries the rule that its
-       configuration must hold gain_step and gain_code at every corner on the whole amplifier
-       with the extracted core.
-     - signoff/pending (vga_core_layout)
+     - Built. signoff/core.toml holds gain step, gain code and bandwidth on the whole amplifier
+       with the extracted core at every corner: 0.286 dB, 1.41 dB and 3.72 GHz at slow_hot. The
+       last two are open and listed; the first meets, but signoff fails the row until the other
+       cells have layouts, which is listed as a tool item.
+     - signoff run signoff/core.toml
    * - R4
      - The VGON replica cannot follow the emitter voltage of the real switches, so code-7 gain
        moves 0.1 to 0.2 dB across the input common-mode range.
@@ -122,7 +128,8 @@ The table below lists every finding with its current state.
        pair's density follows their average, and the reference switch sits on that copy of the
        emitter common mode. The code-7 gain still moves 0.3 to 0.4 dB across 1.50 to 1.60 V at
        typ, because the correction's replica ladder sits at VCC less two Vbe and does not follow
-       the input. Own rows hold the gain and step errors at 1.50 and 1.60 V in.
+       the input (0.34 dB at typ with 1.50 V in after the rebuild). Own rows hold the gain and step
+       errors and the bandwidth at 1.50 and 1.60 V in.
      - ac (gain_code_input_cm, gain_step_input_cm)
 
 3. Review of the first circuit
@@ -147,7 +154,7 @@ named in the README.
        unity gain, the short tails 1.5 mV, the pair 1.6 mV.
      - blocks offset
      - Partly fixed, still open and listed. Four sense units, four replica diodes at the pair's
-       density and eight converter units a side, twelve main units: OFFSET_NOW mV. The budget
+       density and eight converter units a side, twelve main units: 2.28 mV. The budget
        (doc/correction_budget.rst) shows why the replica chain cannot reach 1.7 mV with unit
        counts that the node capacitance allows.
      - mm, 40 samples (offset); group split in doc/correction_budget.rst
@@ -157,17 +164,18 @@ named in the README.
      - blocks gain_mismatch
      - Partly fixed, still open and listed. The hold's reference switch is four times the area,
        its drop 60 mV instead of 30 mV, its feeds longer, and the emitter copy two units:
-       GAINMM_NOW % in all, vga_bias alone BIAS_NOW %.
+       1.20 % in all, vga_bias alone 0.75 % (1.05 % before).
      - mm, 40 samples (gain_mismatch)
    * - 11
      - The correction strength follows VCC: the replica ladder sits at VCC less two Vbe, so code 7
        is 0.5 dB low at typical process and 2.625 V, and no corner pairs the typical process with a
        supply end.
      - blocks gain_code
-     - Rows added, fix partial, still open and listed. gain_code_supply, gain_step_supply and
-       bandwidth_supply run every corner at 2.375 and 2.625 V. The replica switches now take
-       REPSHARE of their branch instead of 70 %, which cut the spread; a gate rail of their
-       own, held at the replica's common mode, is not built.
+     - Rows added, still open and listed. gain_code_supply, gain_step_supply and
+       bandwidth_supply run every corner at 2.375 and 2.625 V: the gain error reaches 0.48 dB
+       at typ with 2.625 V. Replica switches four times wider cut the input common-mode spread
+       but raised the code-0 peaking and were not kept (doc/failures.rst, 5.2); a gate rail of
+       their own, held at the replica's common mode, is not built.
      - ac with ``at = {vdd = [2.375, 2.625]}``
    * - 12
      - Bandwidth is judged only at 1.55 V in; at 1.60 V it is 5.79 GHz at typical.
@@ -179,7 +187,7 @@ named in the README.
        (0.77 ohm a side is 0.3 dB at 44 ohm).
      - risks the extracted gain rows
      - Open and listed. layout/vga_core.tcl prints each strap's resistance from its own geometry
-       (sheet and via resistances of the kit's Magic extraction rules): STRAPS ohm a side against
+       (sheet and via resistances of the kit's Magic extraction rules): 0.29 to 0.38 ohm a side against
        the 0.15 ohm budget, equal on both sides within 0.04 ohm. They are not in the extracted
        netlist and no trim on the extracted netlist has been made.
      - layout script printout (``make layout``)
@@ -187,11 +195,13 @@ named in the README.
      - The converter loop has no stability row, code 0 rings, and the 500 MHz sine of the Vce row
        hides the collector overshoot.
      - risks stability, vce_max
-     - Fixed. A Tian probe between the tail-gate driver and the replica tail gate (ports GT and
-       GR of vga_core, joined at the top level) gives the own row converter_phase_margin, at
-       least 55 degrees at codes 0 and 7 at every corner. Fast_cold had 41.6 degrees; 30 fF on
-       each loop node Y brought it to PM_NOW. The op bench drives full-scale steps with 25 ps
-       edges and prints overshoot_pct at codes 0 and 7.
+     - Rows fixed, margin open and listed. A Tian probe between the tail-gate driver and the
+       replica tail gate (ports GT and GR of vga_core, joined at the top level) gives the own row
+       converter_phase_margin, at least 55 degrees at codes 0 and 7 at every corner. It reads
+       41.6 degrees at fast_cold, code 0. 30 fF on each loop node Y gave 58.6 degrees but closed
+       the typical code-7 eye to 47.8 %, so it was not kept (doc/failures.rst, 5.5). The op bench
+       drives full-scale steps with 25 ps edges and prints overshoot_pct: 8.6 to 12.6 % at code
+       0 and under 0.7 % at code 7.
      - stb (converter_phase_margin); op (vce_max, overshoot_pct)
    * - 15
      - Ladder branches drawn with l under w and replica resistors near minimum size cannot be
@@ -204,10 +214,10 @@ named in the README.
 4. Review of the correction budget
 ==================================
 
-doc/correction_budget.rst was given with the specification to a reviewer who had no part in it.
-It worked the budget through the netlist with about 30 nominal operating points at code 7 and
-one-group perturbations (1 % of area, 1 % of width, one sigma of length), and ran no mismatch
-bench. Its findings and what was done with them are listed below.
+doc/correction_budget.rst was reviewed against the specification by a review with no part in
+writing it. The review worked the budget through the netlist with about 30 nominal operating
+points at code 7 and one-group perturbations (1 % of area, 1 % of width, one sigma of length),
+and ran no mismatch bench. Its findings and what was done with them are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -160,3 +160,108 @@ until 101 ns.
 The intended VGON and output common mode were first taken from an operating point of the ramped
 sources, which is at t = 0 with VCC at 0 V, so both targets read 0. The deck now runs that
 operating point with every ramp at its end value.
+
+5. Correction rebuild
+=====================
+
+The failures below were met while the correction was rebuilt for offset, matching and speed.
+Each trial ran in a scratch copy of the project with the sizing script's overrides, on the
+schematic, with ``signoff sim`` at the corners named.
+
+5.1 Eight diodes a side stop the operating point
+------------------------------------------------
+With four sense units feeding eight replica diodes a side (half the pair's density), 33 of 40
+mismatch samples failed: gmin and source stepping gave up after a NaN in a diode's self-heating
+node, and the transient operating point stopped on "timestep too small". Four diodes at the
+pair's density converge in every sample, so the diodes stay at four and the sense units at four.
+
+5.2 Wider replica switches trade spread for peaking
+---------------------------------------------------
+The replica switches took about 70 % of their branch, so their on-resistance, which no loop
+holds, carried the supply, temperature and input common mode into the code-7 gain. Switches four
+times wider (about 25 % of the branch) cut the code-7 spread over 1.50 to 1.60 V in from 0.69 dB
+to 0.24 dB at typical, but code-0 peaking rose from 1.0 to 1.7 dB and slow_hot stayed 1.4 dB low.
+Not kept. A gate rail of their own, held at the replica's common mode, is the fix still to come.
+
+5.3 Split tails and a low-current loop are slow
+-----------------------------------------------
+Two static tail fingers on a bias gate and two correction fingers on GT, with the loop at 0.5 mA,
+lifted the converter loop gain at slow_hot from 4 dB to 9 to 13 dB. Its unity-gain frequency fell
+to 1 to 2 GHz. With 0.33 mA and wider correction fingers the calibrated code-7 gain at slow_hot
+came within 0.03 dB of typical (13.93 against 13.96 dB), but the code-7 bandwidth fell to 3.4 GHz
+at typical and 2.1 GHz at slow_hot. Not kept. The hv NMOS replica tail's transconductance over
+the loop-node capacitance bounds the loop speed, and the loop gain at 2.375 V needs headroom that
+the driver's Vbe takes.
+
+5.4 Branch capacitors hide a sag
+--------------------------------
+MIM capacitors across each switched branch half (40 ps) raised the -3 dB figure at slow_hot to
+6.0 GHz. With an NMOS converter and no driver the loop gain reached 34 to 39 dB at slow_hot and
+the -3 dB figure 8 to 10 GHz, but the loop crossed over at 0.6 to 1.2 GHz and the code-7 response
+sagged 2.1 dB between 100 MHz and 1.4 GHz before the capacitors lifted it again. The -3 dB figure
+does not see such a sag; the eye does. Not kept.
+
+5.5 Converter loop compensation closes the eye
+----------------------------------------------
+The converter loop had 41.6 degrees at fast_cold, code 0 (stb, converter probe). 30 fF from each
+loop node Y to VEE gave 58.6 degrees, but the code-7 eye at typical fell to 47.8 % against the
+50 % of function_typ, because the correction settles more slowly. The capacitors were removed and
+converter_phase_margin stays open. A second pole further out (the drivers' node GT, or EC with the
+replica switches) is where the margin has to come from.
+
+5.6 Attempts on the open rows
+-----------------------------
+The table below lists the recorded attempts on the rows that stay open, with their schematic
+figures at the worst corner. Attempt 1 is the first circuit (commit bcd6db7). Attempt 2 is twelve
+main and four sense units, four diodes, eight converters and the wider VGON hold, trimmed at
+typical, netlisted from the earlier label-grid drawing. Attempt 3 adds 30 fF on Y (5.5). Attempt
+4 is the circuit as committed, which is attempt 2 netlisted from the drawn schematic. Attempts 2
+and 4 are the same circuit, but their instance names and order differ, so the 40 mismatch
+samples draw differently; 2.82 against 2.28 mV and 1.19 against 1.20 % show the spread of a
+40-sample figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Row
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+     - Attempt 4
+     - Best
+   * - offset (mV)
+     - 3.92
+     - 2.82
+     - 2.26
+     - 2.28
+     - 2.26
+   * - gain_mismatch (%)
+     - 1.50
+     - 1.19
+     - 1.20
+     - 1.20
+     - 1.19
+   * - bandwidth (GHz, slow_hot)
+     - 5.17
+     - 4.71
+     - 4.41
+     - 4.71
+     - 5.17
+   * - gain_code (dB, slow_hot)
+     - 1.26
+     - 1.42
+     - 1.42
+     - 1.41
+     - 1.26
+   * - function (%, slow_hot)
+     - 45.1
+     - 35.7
+     - 30.4
+     - 35.7
+     - 45.1
+
+The rebuild traded bandwidth and the hot code-7 gain for offset and matching. Sections 5.2 to
+5.4 show why none of the three levers tried closes both at once in this topology: a loop that
+keeps its gain at 2.375 V and slow process is too slow with an hv NMOS replica tail, and the
+replica switches' on-resistance needs a hold of its own.

@@ -7,11 +7,12 @@ emitter followers. It runs from 2.375 to 2.625 V over 0 to 85 C, with npn13G2 tr
 sg13_hv MOS, rppd resistors and MIM capacitors only.
 
 The gain stage is an emitter-degenerated npn13G2 pair with parallel correction: the pair's gain
-loss is cancelled by lowering the emitter current of the opposite branch. Two sense units of
-each side's twelve carry a copy of the branch current into replica diodes at the pair's current
-density, a switched rppd replica of the degeneration ladder turns their voltage difference into a
-current, and that current reaches the hv NMOS tails through a replica of one tail finger and an
-emitter follower on the tail gates. The correction follows the gain code with no headroom cost.
+loss is cancelled by lowering the emitter current of the opposite branch. Four sense units of
+each side's sixteen carry a copy of the branch current into four replica diodes at the pair's
+current density, eight converter units follow the diode voltage onto a switched rppd replica of
+the degeneration ladder, and the replica current reaches the hv NMOS tails through a replica of
+one tail finger and four emitter followers on the tail gates. The correction follows the gain
+code with no headroom cost. Its budget is in `doc/correction_budget.rst`.
 
 ## 1. Block diagram
 
@@ -30,7 +31,7 @@ subcircuit `vga_wires` beside it.
 | Cell | Ports | Contents |
 |---|---|---|
 | vga_bias | VCC VEE IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE | cascoded mirrors from IREF; VGON replica loop on a copy of the pair's emitter common mode |
-| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 | pair (12 units a side), tails, ladder and switches, replica correction, rppd loads from VTOP |
+| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 GT1 GT2 GR1 GR2 | pair (12 main and 4 sense units a side), tails, ladder and switches, replica correction, rppd loads from VTOP |
 | vga_cmota | VCC VEE INP INN CP CN NB_OTA VTOP | common-mode sense, two-path OTA, 2000 um PMOS actuator, 30 pF on VTOP |
 | vga_buf | VCC VEE CP CN OUTP OUTN VTOP NB_BUF | six npn13G2 followers a side fed from VTOP through 70 ohm, 3 mA sinks |
 | eq_in | VCC VEE INP INN IBIAS | bench load: PMOS-pair first stage of the equalizer, input common mode 0.7 to 1.0 V |
@@ -39,49 +40,74 @@ subcircuit `vga_wires` beside it.
 vga_bias has three ports more than the plan. INP and INN let it copy the pair's emitter common
 mode, so that the VGON replica switch sits where the ladder switches sit over the whole input
 range. VGSENSE is the replica switch's gate, joined to VGON at the top level, so that the rail is
-sensed where the switches are and the stability bench can break the loop at a port.
+sensed where the switches are and the stability bench can break the loop at a port. vga_core has
+four more for the same reason: GT1 and GT2 are the tail-gate driver outputs and GR1 and GR2 the
+replica tail gates, joined at the top level, so that the stb bench can break the converter loop.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/drystep.toml` on 2026-12-20, as run by `.ci/run`.
-Every figure is from the transistor-level schematic, with estimated wire loads and no layout.
-"Worst" is the worst corner of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch
-are 40 fixed-seed mismatch samples at typ.
+The schematic figures below come from `signoff run signoff/drystep.toml` and the extracted ones
+from `signoff run signoff/core.toml`, both on 2026-12-20 on the commit that carries this README, as `.ci/run`
+runs them. "Schematic" is the transistor-level schematic of every cell with estimated wire
+loads. "Extracted" is the whole amplifier with the drawn vga_core extracted (capacitance only) and
+the other cells from their schematics; only the gain and bandwidth rows run that way. "Worst" is
+the worst of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch are 40
+fixed-seed mismatch samples at typ.
+
+| Row | Limit | Schematic typ | Schematic worst (corner) | Extracted typ | Extracted worst (corner) | State |
+|---|---|---|---|---|---|---|
+| gain_step | at most 0.3 dB | 0.001 dB | 0.284 dB (slow_hot) | 0.003 dB | 0.286 dB (slow_hot) | met on both |
+| gain_code | at most 0.3 dB | 0.003 dB | 1.41 dB (slow_hot) | 0.010 dB | 1.41 dB (slow_hot) | pending |
+| bandwidth | at least 6 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | pending |
+| linearity | at most 2 % | 0.67 % | 1.45 % (slow_hot) | | | met |
+| offset | sigma at most 2 mV | 2.28 mV | | | | pending |
+| gain_mismatch | sigma/mean at most 1 % | 1.20 % | | | | pending |
+| cm_phase_margin | at least 55 deg | 77.0 deg | 76.6 deg (slow) | | | met |
+| power | at most 55 mW | 48.0 mW | | | | met |
+| vce_max | at most 1.5 V at 2.625 V | 1.376 V | 1.410 V (slow) | | | met |
+| function_typ | eye at least 50 % | 59.4 % (code 7), 94.3 % (code 0) | | | | met |
+| function | eye at least 50 % | 59.4 % | 35.7 % (slow_hot, code 7) | | | pending |
+| startup | at most 500 ns | 98.7 ns | 109.6 ns (slow) | | | met |
+| model_agreement | at most 0.3 dB | | | | | pending, not built |
+| bandwidth_stretch | at least 8 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | stretch, not met |
+| offset_stretch | sigma at most 1 mV | 2.28 mV | | | | stretch, not met |
+
+The project's own rows are listed below, from the same schematic run.
 
 | Row | Limit | Typ | Worst (corner) | State |
 |---|---|---|---|---|
-| gain_step | at most 0.3 dB | 0.023 dB | 0.271 dB (slow_hot) | met |
-| gain_code | at most 0.3 dB | 0.026 dB | 1.26 dB (slow_hot) | pending |
-| bandwidth | at least 6 GHz | 6.22 GHz | 5.17 GHz (slow_hot) | pending |
-| linearity | at most 2 % | 0.41 % | 0.85 % (slow_hot) | met |
-| offset | sigma at most 2 mV | 3.92 mV | | pending |
-| gain_mismatch | sigma/mean at most 1 % | 1.50 % | | pending |
-| cm_phase_margin | at least 55 deg | 76.5 deg | 76.5 deg (slow) | met |
-| power | at most 55 mW | 44.3 mW | | met |
-| vce_max | at most 1.5 V at 2.625 V | 1.336 V | 1.366 V (slow) | met |
-| function_typ | eye at least 50 % | 71.5 % (code 7), 95.1 % (code 0) | | met |
-| function | eye at least 50 % | 71.5 % | 45.1 % (slow_hot, code 7) | pending |
-| startup | at most 500 ns | 50.8 ns | 83.4 ns (slow) | met |
-| model_agreement | at most 0.3 dB | | | pending, not built |
-| bandwidth_stretch | at least 8 GHz | 6.22 GHz | 5.17 GHz (slow_hot) | stretch, not met |
-| offset_stretch | sigma at most 1 mV | 3.92 mV | | stretch, not met |
+| replica_phase_margin | at least 55 deg | 69.9 deg | 65.2 deg (slow) | met |
+| converter_phase_margin | at least 55 deg | 60.5 deg | 41.6 deg (fast_cold, code 0) | pending |
+| startup_high | at most 500 ns | 75.8 ns | 93.3 ns (slow_hot) | met |
+| startup_vgon, startup_vgon_high | at most 20 mV | 0.001 mV | 0.034 mV (slow_hot) | met |
+| startup_cm | at most 20 mV | 0.00003 mV | 0.0005 mV (fast) | met |
+| startup_gain, startup_gain_high | at most 0.3 dB | 0.002 dB | 0.002 dB (slow_hot) | met |
+| gain_code_input_cm | at most 0.3 dB | 0.34 dB (1.50 V in) | 1.60 dB (slow_hot, 1.50 V in) | pending |
+| gain_step_input_cm | at most 0.3 dB | 0.076 dB (1.50 V in) | 0.312 dB (slow_hot, 1.50 V in) | pending |
+| bandwidth_input_cm | at least 6 GHz | 5.20 GHz (1.60 V in) | 4.53 GHz (slow_hot, 1.60 V in) | pending |
+| gain_code_supply | at most 0.3 dB | 0.48 dB (2.625 V) | 1.41 dB (slow_hot, 2.375 V) | pending |
+| gain_step_supply | at most 0.3 dB | 0.110 dB (2.625 V) | 0.284 dB (slow_hot, 2.375 V) | met |
+| bandwidth_supply | at least 6 GHz | 5.08 GHz (2.375 V) | 4.71 GHz (slow_hot, 2.375 V) | pending |
+| tail_margin | at least 0 V | 0.159 V | 0.144 V (fast_cold) | met |
 
-The project's own rows are listed below, from the same run.
+The op bench steps the output over full scale with 25 ps edges; the overshoot is 8.6 to 12.6 %
+at code 0 and under 0.7 % at code 7. Peaking over the 100 MHz gain is listed below for each
+code that has any; the other codes have none. The drawn core's peaking at code 0 exceeds the
+1.5 dB that a designer expects, and so does the schematic's at fast_cold.
 
-| Row | Limit | Typ | Worst (corner) | State |
-|---|---|---|---|---|
-| replica_phase_margin | at least 55 deg | 75.6 deg | 71.9 deg (slow) | met |
-| startup_high | at most 500 ns | 64.7 ns | 80.5 ns (slow_hot) | met |
-| startup_vgon, startup_vgon_high | at most 20 mV | 0.01 mV | 4.3 mV (slow_hot) | met |
-| startup_cm | at most 20 mV | 0.0004 mV | 0.001 mV (fast) | met |
-| startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.011 dB (slow_hot) | met |
-| gain_code_input_cm | at most 0.3 dB | 0.38 dB (1.50 V in) | 1.46 dB (slow_hot, 1.50 V in) | pending |
-| gain_step_input_cm | at most 0.3 dB | 0.096 dB (1.50 V in) | 0.302 dB (slow_hot, 1.50 V in) | pending |
-| tail_margin | at least 0 V | 0.150 V | 0.140 V (fast) | met |
+| Corner | Schematic, codes 0 / 1 / 2 (dB) | Extracted, codes 0 / 1 / 2 / 3 / 4 (dB) |
+|---|---|---|
+| typ | 1.34 / 0.34 / 0 | 4.37 / 2.56 / 1.10 / 0.18 / 0 |
+| slow | 1.20 / 0.18 / 0 | 4.38 / 2.47 / 0.92 / 0.04 / 0 |
+| slow_hot | 0.68 / 0.02 / 0 | 3.48 / 1.79 / 0.54 / 0 / 0 |
+| fast_cold | 1.91 / 0.82 / 0.17 | 4.89 / 3.11 / 1.65 / 0.59 / 0.03 |
+| fast | 1.18 / 0.38 / 0.02 | 3.86 / 2.28 / 1.06 / 0.27 / 0 |
 
-Peaking at code 0 is 2.5 dB at typ and 3.4 dB at fast_cold; codes 3 to 7 have none. Every row
-that is not met stands in `signoff/pending` with its reason, which CI prints. The design failures
-met so far are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 139.9 by 182.4 um and
+its picture is `doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending`
+with its reason, which CI prints. The design failures met so far, with the attempts on the open
+rows, are in `doc/failures.rst`; the review of the plan, of the first circuit and of the
+correction budget is in `doc/design_review.rst`; the crossings are in `doc/crossings.rst`.
 
 ## 3. Set-up and use
 
@@ -92,8 +118,9 @@ netlists and the whole sign-off; the second passes the tests and the sign-off, a
     make all
     bash .ci/run
 
-`make check` is the test command: it runs the extractor tests with pytest, then `signoff run` on
-`signoff/drystep.toml`, then prints `signoff/pending`. Other targets are listed below.
+`make check` is the test command: it runs the extractor tests with pytest, draws the core, then
+runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.toml`, then prints
+`signoff/pending`. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -101,9 +128,13 @@ netlists and the whole sign-off; the second passes the tests and the sign-off, a
 | `make mismatch` | the 40 fixed-seed samples of offset and gain at code 7 |
 | `make blocks CORNER=typ` | the block benches of vga_bias and vga_cmota |
 | `make netlist` | the cell netlists from xschem into `build/netlist` |
+| `make layout` | the vga_core layout from `layout/vga_core.tcl` into `build/layout`, with its strap resistances |
+| `make layout-png` | the picture of the drawn core, `doc/vga_core_layout.png` |
+| `make crossings` | the shortest benches at the crossings, and the table in `doc/crossings.rst` (outside CI) |
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges the
-benches against the specification's locked limits in `signoff/drystep.limits.toml`; its last line
+benches against the specification's locked limits in `signoff/drystep.limits.toml` and
+`signoff/core.limits.toml`; its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -113,11 +144,12 @@ A full `.ci/run` in a fresh clone with an empty HOME took 468 s (under 8 minutes
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells; vga_core, vga_buf and eq_in are written by their generators in `tools/` |
+| `xschem/` | leaf cells; vga_core is drawn and sized by `tools/vga_core_sch.py`, vga_buf and eq_in are written by their generators in `tools/` |
+| `layout/` | the Magic script that draws vga_core, its make fragment and picture generator |
 | `spice/` | the top level `vga` and its wire loads |
 | `benches/` | one ngspice deck a bench, the shared fixture, the PAM4 pattern, block benches |
 | `measure/` | extractors: gain and bandwidth, linearity, PAM4 eye, Vce, start-up |
 | `tools/` | schematic generators, ladder trim, PAM4 pattern, op probe list, `make bench` |
 | `tests/` | pytest tests of the extractors and generators; `tests/faults/` holds planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and failure notes |
+| `doc/` | design review table, failure notes, correction budget, crossings table, layout picture |
