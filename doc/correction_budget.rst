@@ -188,12 +188,16 @@ value.
   low at fast (2.625 V, 85 C, replica switch Vgs 0.99 V against 1.33 V on the main switches),
   1.4 dB low at slow_hot, and moves 0.69 dB between 1.50 and 1.60 V in at typical.
 - Converter loop gain. T/(1 + T) is 0.78 at typical and about 0.63 at slow and slow_hot. Slow is
-  only 0.13 dB low with that loop gain, so the loop gain is the smaller part.
+  only 0.13 dB low with that loop gain, because the two mechanisms partly cancel there. With the
+  replica switch gates held at their own common mode (a behavioural aid in a scratch netlist,
+  doc/failures.rst 5.7) code 7 spreads from 12.75 dB at slow_hot to 15.52 dB at fast_cold, so
+  the loop gain is the larger part once the replica switches are held.
 - Tail ratio. Mt sits at E and Mr at EC, so the finger ratio moves from 2.86 at fast to 3.00 at
   slow, about 0.05 dB.
 
 The budget for the hot and cold gain error was 0.1 dB. It is not met. A gate rail of their own
-for the replica switches, held at the replica's common mode, is the fix for the first mechanism.
+for the replica switches, held at the replica's common mode, fixes the first mechanism only
+after a converter loop that keeps its gain at 2.375 V and slow process fixes the second.
 
 5. Power
 ========

@@ -150,13 +150,13 @@ thread each. The command signoff sim exits with status 1 when a row misses.
      - Exit status
    * - corners
      - ``signoff sim benches/crossings/crossings.toml bias_stb cmota_stb ac stb op --corner slow,fast_hot_low,hbt_wcs_rc_bcs,hbt_bcs_rc_wcs -j 3 --out build/crossings/corners``
-     - 2026-12-20T19:45:23Z
-     - 206 s
+     - 2026-12-20T22:02:43Z
+     - 336 s
      - 1
    * - input_cm
      - ``signoff sim benches/crossings/crossings.toml bias_stb cmota_stb ac stb op --corner typ,slow_hot,fast_cold --at vicm=1.50,1.60 -j 3 --out build/crossings/input_cm``
-     - 2026-12-20T19:48:49Z
-     - 226 s
+     - 2026-12-20T22:08:19Z
+     - 339 s
      - 1
 
 4. Results
@@ -183,137 +183,277 @@ The table below gives the gain error, step error, smallest bandwidth and largest
      - State
      - Run
    * - Limit
-     - at most 0.3 dB (gain_code) and at most 0.3 dB at vicm=[1.5, 1.6] (gain_code_input_cm)
-     - at most 0.3 dB (gain_step) and at most 0.3 dB at vicm=[1.5, 1.6] (gain_step_input_cm)
-     - at least 6 GHz (bandwidth) and at least 8 GHz (bandwidth_stretch, stretch)
+     - at most 0.3 dB (gain_code) and at most 0.3 dB at vicm=[1.5, 1.6] (gain_code_input_cm) and at most 0.3 dB at vdd=[2.375, 2.625] (gain_code_supply)
+     - at most 0.3 dB (gain_step) and at most 0.3 dB at vicm=[1.5, 1.6] (gain_step_input_cm) and at most 0.3 dB at vdd=[2.375, 2.625] (gain_step_supply)
+     - at least 6 GHz (bandwidth) and at least 8 GHz (bandwidth_stretch, stretch) and at least 6 GHz at vicm=[1.5, 1.6] (bandwidth_input_cm) and at least 6 GHz at vdd=[2.375, 2.625] (bandwidth_supply)
      - no row
      - 
      - 
    * - slow
-     - 0.2425
-     - 0.06354
-     - 5.554
-     - 2.268
-     - missed bandwidth (5.554), stretch not met bandwidth_stretch
+     - 0.2153
+     - 0.05498
+     - 5.008
+     - 1.202
+     - missed bandwidth (5.008), stretch not met bandwidth_stretch
      - corners, 2026-12-20
    * - fast_hot_low
-     - 0.158
-     - 0.06784
-     - 5.322
-     - 1.888
-     - missed bandwidth (5.322), stretch not met bandwidth_stretch
+     - 0.3152
+     - 0.09071
+     - 4.871
+     - 1.004
+     - missed gain_code (0.3153), bandwidth (4.871), stretch not met bandwidth_stretch
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs
-     - 0.3086
-     - 0.08483
-     - 5.442
-     - 1.696
-     - missed gain_code (0.3086), bandwidth (5.442), stretch not met bandwidth_stretch
+     - 0.3675
+     - 0.07532
+     - 4.924
+     - 0.7397
+     - missed gain_code (0.3675), bandwidth (4.924), stretch not met bandwidth_stretch
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs
-     - 0.2024
-     - 0.0452
-     - 7.087
-     - 3.28
+     - 0.2946
+     - 0.05815
+     - 6.301
+     - 2.04
      - met, stretch not met bandwidth_stretch
      - corners, 2026-12-20
    * - slow vicm=1.5
-     - 0.4451
-     - 0.1046
-     - 5.841
-     - 2.251
-     - missed gain_code_input_cm (0.4451)
+     - 0.4172
+     - 0.09223
+     - 5.245
+     - 1.195
+     - missed gain_code_input_cm (0.4172), bandwidth_input_cm (5.246)
      - corners, 2026-12-20
    * - slow vicm=1.6
-     - 0.2697
-     - 0.06519
-     - 5.322
-     - 2.277
-     - met
+     - 0.233
+     - 0.05078
+     - 4.813
+     - 1.203
+     - missed bandwidth_input_cm (4.813)
      - corners, 2026-12-20
    * - fast_hot_low vicm=1.5
-     - 0.4145
-     - 0.1186
-     - 5.618
-     - 1.871
-     - missed gain_code_input_cm (0.4145)
+     - 0.5521
+     - 0.1357
+     - 5.136
+     - 0.9968
+     - missed gain_code_input_cm (0.5521), bandwidth_input_cm (5.136)
      - corners, 2026-12-20
    * - fast_hot_low vicm=1.6
-     - 0.129
-     - 0.04491
-     - 5.069
-     - 1.898
-     - met
+     - 0.1456
+     - 0.05024
+     - 4.647
+     - 1.007
+     - missed bandwidth_input_cm (4.647)
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs vicm=1.5
-     - 0.6596
-     - 0.1579
-     - 5.884
-     - 1.677
-     - missed gain_code_input_cm (0.6596)
+     - 0.694
+     - 0.1428
+     - 5.319
+     - 0.7302
+     - missed gain_code_input_cm (0.694), bandwidth_input_cm (5.319)
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs vicm=1.6
-     - 0.1194
-     - 0.0335
-     - 5.078
-     - 1.707
-     - met
+     - 0.1237
+     - 0.01525
+     - 4.603
+     - 0.7438
+     - missed bandwidth_input_cm (4.603)
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs vicm=1.5
-     - 0.1649
-     - 0.06488
-     - 7.7
-     - 3.248
+     - 0.1262
+     - 0.02965
+     - 6.836
+     - 2.024
      - met
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs vicm=1.6
-     - 0.5359
-     - 0.1158
-     - 6.583
-     - 3.3
-     - missed gain_code_input_cm (0.5359)
+     - 0.6031
+     - 0.1299
+     - 5.866
+     - 2.05
+     - missed gain_code_input_cm (0.6031), bandwidth_input_cm (5.866)
+     - corners, 2026-12-20
+   * - slow vdd=2.375
+     - 0.2153
+     - 0.05498
+     - 5.008
+     - 1.202
+     - missed bandwidth_supply (5.008)
+     - corners, 2026-12-20
+   * - slow vdd=2.625
+     - 0.5005
+     - 0.1096
+     - 6.551
+     - 1.354
+     - missed gain_code_supply (0.5005)
+     - corners, 2026-12-20
+   * - fast_hot_low vdd=2.375
+     - 0.3152
+     - 0.09071
+     - 4.871
+     - 1.004
+     - missed gain_code_supply (0.3153), bandwidth_supply (4.871)
+     - corners, 2026-12-20
+   * - fast_hot_low vdd=2.625
+     - 0.6888
+     - 0.1494
+     - 6.301
+     - 1.182
+     - missed gain_code_supply (0.6888)
+     - corners, 2026-12-20
+   * - hbt_wcs_rc_bcs vdd=2.375
+     - 0.5095
+     - 0.1301
+     - 4.597
+     - 0.665
+     - missed gain_code_supply (0.5095), bandwidth_supply (4.597)
+     - corners, 2026-12-20
+   * - hbt_wcs_rc_bcs vdd=2.625
+     - 0.7319
+     - 0.1505
+     - 5.835
+     - 0.8049
+     - missed gain_code_supply (0.7319), bandwidth_supply (5.835)
+     - corners, 2026-12-20
+   * - hbt_bcs_rc_wcs vdd=2.375
+     - 0.3695
+     - 0.06649
+     - 5.636
+     - 1.94
+     - missed gain_code_supply (0.3695), bandwidth_supply (5.636)
+     - corners, 2026-12-20
+   * - hbt_bcs_rc_wcs vdd=2.625
+     - 0.2482
+     - 0.07746
+     - 7.716
+     - 2.136
+     - met
      - corners, 2026-12-20
    * - typ vicm=1.5
-     - 0.3809
-     - 0.09633
-     - 6.746
-     - 2.435
-     - missed gain_code (0.3809), gain_code_input_cm (0.3809), stretch not met bandwidth_stretch
+     - 0.3426
+     - 0.07593
+     - 6.039
+     - 1.332
+     - missed gain_code (0.3426), gain_code_input_cm (0.3426), stretch not met bandwidth_stretch
      - input_cm, 2026-12-20
    * - typ vicm=1.6
-     - 0.3113
-     - 0.07704
-     - 5.785
-     - 2.477
-     - missed gain_code (0.3113), bandwidth (5.785), gain_code_input_cm (0.3113), stretch not met bandwidth_stretch
+     - 0.2995
+     - 0.0659
+     - 5.198
+     - 1.351
+     - missed bandwidth (5.198), bandwidth_input_cm (5.198), stretch not met bandwidth_stretch
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.5
-     - 1.463
-     - 0.3016
-     - 5.412
-     - 1.549
-     - missed gain_step (0.3016), gain_code (1.463), bandwidth (5.412), gain_code_input_cm (1.463), gain_step_input_cm (0.3016), stretch not met bandwidth_stretch
+     - 1.602
+     - 0.3122
+     - 4.922
+     - 0.6778
+     - missed gain_step (0.3122), gain_code (1.602), bandwidth (4.922), gain_code_input_cm (1.602), gain_step_input_cm (0.3122), bandwidth_input_cm (4.922), stretch not met bandwidth_stretch
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.6
-     - 1.091
-     - 0.2437
-     - 4.964
-     - 1.571
-     - missed gain_code (1.09), bandwidth (4.964), gain_code_input_cm (1.09), stretch not met bandwidth_stretch
+     - 1.248
+     - 0.2592
+     - 4.528
+     - 0.684
+     - missed gain_code (1.248), bandwidth (4.528), gain_code_input_cm (1.248), bandwidth_input_cm (4.528), stretch not met bandwidth_stretch
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.5
-     - 0.6809
-     - 0.1896
-     - 9.598
-     - 3.353
-     - missed gain_code (0.6809), gain_code_input_cm (0.6809)
+     - 0.5179
+     - 0.1459
+     - 8.531
+     - 1.894
+     - missed gain_code (0.5179), gain_code_input_cm (0.5179)
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.6
-     - 0.311
-     - 0.0556
-     - 7.81
-     - 3.408
-     - missed gain_code (0.311), gain_code_input_cm (0.311), stretch not met bandwidth_stretch
+     - 0.4234
+     - 0.08802
+     - 6.865
+     - 1.916
+     - missed gain_code (0.4233), gain_code_input_cm (0.4233), stretch not met bandwidth_stretch
+     - input_cm, 2026-12-20
+   * - typ vdd=2.375 vicm=1.5
+     - 0.2546
+     - 0.06728
+     - 5.348
+     - 1.247
+     - missed bandwidth_supply (5.348)
+     - input_cm, 2026-12-20
+   * - typ vdd=2.375 vicm=1.6
+     - 0.1785
+     - 0.05742
+     - 4.855
+     - 1.258
+     - missed bandwidth_supply (4.855)
+     - input_cm, 2026-12-20
+   * - typ vdd=2.625 vicm=1.5
+     - 0.9041
+     - 0.2101
+     - 7.498
+     - 1.408
+     - missed gain_code_supply (0.9041)
+     - input_cm, 2026-12-20
+   * - typ vdd=2.625 vicm=1.6
+     - 0.06399
+     - 0.02194
+     - 6.107
+     - 1.433
+     - met
+     - input_cm, 2026-12-20
+   * - slow_hot vdd=2.375 vicm=1.5
+     - 1.602
+     - 0.3122
+     - 4.922
+     - 0.6778
+     - missed gain_code_supply (1.602), gain_step_supply (0.3122), bandwidth_supply (4.922)
+     - input_cm, 2026-12-20
+   * - slow_hot vdd=2.375 vicm=1.6
+     - 1.248
+     - 0.2592
+     - 4.528
+     - 0.684
+     - missed gain_code_supply (1.248), bandwidth_supply (4.528)
+     - input_cm, 2026-12-20
+   * - slow_hot vdd=2.625 vicm=1.5
+     - 1.675
+     - 0.3241
+     - 6.374
+     - 0.8109
+     - missed gain_code_supply (1.675), gain_step_supply (0.3241)
+     - input_cm, 2026-12-20
+   * - slow_hot vdd=2.625 vicm=1.6
+     - 1.002
+     - 0.1837
+     - 5.356
+     - 0.8321
+     - missed gain_code_supply (1.002), bandwidth_supply (5.356)
+     - input_cm, 2026-12-20
+   * - fast_cold vdd=2.375 vicm=1.5
+     - 0.6034
+     - 0.1159
+     - 5.703
+     - 1.673
+     - missed gain_code_supply (0.6034), bandwidth_supply (5.703)
+     - input_cm, 2026-12-20
+   * - fast_cold vdd=2.375 vicm=1.6
+     - 1.111
+     - 0.2314
+     - 5.122
+     - 1.686
+     - missed gain_code_supply (1.112), bandwidth_supply (5.122)
+     - input_cm, 2026-12-20
+   * - fast_cold vdd=2.625 vicm=1.5
+     - 0.5179
+     - 0.1459
+     - 8.531
+     - 1.894
+     - missed gain_code_supply (0.5179)
+     - input_cm, 2026-12-20
+   * - fast_cold vdd=2.625 vicm=1.6
+     - 0.4234
+     - 0.08802
+     - 6.865
+     - 1.916
+     - missed gain_code_supply (0.4233)
      - input_cm, 2026-12-20
 
 4.2 Whole amplifier, loop margins (stb)
@@ -335,54 +475,54 @@ The table below gives the phase margins of the common-mode loop and the VGON rep
      - 
      - 
    * - slow
-     - 76.48
-     - 71.89 to 72.99
+     - 76.63
+     - 65.24 to 67.44
      - met
      - corners, 2026-12-20
    * - fast_hot_low
-     - 76.61
-     - 81.79 to 82.31
+     - 76.29
+     - 79.71 to 80.65
      - met
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs
-     - 76.63
-     - 77.62 to 78.4
+     - 77.22
+     - 72.46 to 74.11
      - met
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs
-     - 76.5
-     - 73.54 to 74.55
+     - 76.82
+     - 67.41 to 69.48
      - met
      - corners, 2026-12-20
    * - typ vicm=1.5
-     - 77.01
-     - 75.53 to 76.42
+     - 77.65
+     - 69.81 to 71.68
      - met
      - input_cm, 2026-12-20
    * - typ vicm=1.6
-     - 76.29
-     - 75.69 to 76.58
+     - 76.44
+     - 70.11 to 71.98
      - met
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.5
-     - 77.47
-     - 80.5 to 81.06
+     - 77.81
+     - 78.12 to 79.2
      - met
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.6
-     - 78.03
-     - 86.38 to 86.59
+     - 77.12
+     - 86.75 to 87.03
      - met
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.5
-     - 77.03
-     - 74.4 to 75.35
-     - met
+     - 77.72
+     - 68.37 to 70.35
+     - missed converter_phase_margin (41.62), converter_phase_margin (48.41)
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.6
-     - 75.94
-     - 74.45 to 75.43
-     - met
+     - 76.58
+     - 68.45 to 70.48
+     - missed converter_phase_margin (41.54), converter_phase_margin (54.5)
      - input_cm, 2026-12-20
 
 4.3 Whole amplifier, collector-emitter voltage and tail margin (op)
@@ -404,103 +544,103 @@ The table below gives the largest Vce of any npn13G2 and the smallest tail margi
      - 
      - 
    * - slow
-     - 1.423
-     - 0.1831
+     - 1.425
+     - 0.1949
      - met
      - corners, 2026-12-20
    * - fast_hot_low
-     - 1.262
-     - 0.1717
+     - 1.281
+     - 0.1855
      - met
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs
-     - 1.334
-     - 0.1487
+     - 1.352
+     - 0.1608
      - met
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs
-     - 1.331
-     - 0.1521
+     - 1.387
+     - 0.1578
      - met
      - corners, 2026-12-20
    * - slow vdd=2.625
-     - 1.366
-     - 0.1374
+     - 1.41
+     - 0.1451
      - met
      - corners, 2026-12-20
    * - fast_hot_low vdd=2.625
-     - 1.272
-     - 0.1398
+     - 1.297
+     - 0.1489
      - met
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs vdd=2.625
-     - 1.339
-     - 0.133
+     - 1.36
+     - 0.1431
      - met
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs vdd=2.625
-     - 1.334
-     - 0.1378
+     - 1.394
+     - 0.1417
      - met
      - corners, 2026-12-20
    * - typ vicm=1.5
-     - 1.329
-     - 0.1022
+     - 1.364
+     - 0.1111
      - met
      - input_cm, 2026-12-20
    * - typ vicm=1.6
-     - 1.335
-     - 0.1988
+     - 1.374
+     - 0.2077
      - met
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.5
-     - 1.261
-     - 0.1429
+     - 1.272
+     - 0.1623
      - met
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.6
-     - 1.27
-     - 0.2394
+     - 1.284
+     - 0.2586
      - met
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.5
-     - 1.356
-     - 0.09342
+     - 1.398
+     - 0.09536
      - met
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.6
-     - 1.361
-     - 0.1901
+     - 1.409
+     - 0.1921
      - met
      - input_cm, 2026-12-20
    * - typ vdd=2.625 vicm=1.5
-     - 1.333
-     - 0.08736
+     - 1.371
+     - 0.09438
      - met
      - input_cm, 2026-12-20
    * - typ vdd=2.625 vicm=1.6
-     - 1.339
-     - 0.1839
+     - 1.381
+     - 0.191
      - met
      - input_cm, 2026-12-20
    * - slow_hot vdd=2.625 vicm=1.5
-     - 1.304
-     - 0.0867
+     - 1.32
+     - 0.101
      - met
      - input_cm, 2026-12-20
    * - slow_hot vdd=2.625 vicm=1.6
-     - 1.285
-     - 0.183
+     - 1.311
+     - 0.1973
      - met
      - input_cm, 2026-12-20
    * - fast_cold vdd=2.625 vicm=1.5
-     - 1.356
-     - 0.09342
+     - 1.398
+     - 0.09536
      - met
      - input_cm, 2026-12-20
    * - fast_cold vdd=2.625 vicm=1.6
-     - 1.361
-     - 0.1901
+     - 1.409
+     - 0.1921
      - met
      - input_cm, 2026-12-20
 
@@ -531,92 +671,92 @@ The table below gives the replica loop's margin and gain, its on-resistance erro
      - 
      - 
    * - slow
-     - 69.6
-     - 67.41
-     - -0.02368
-     - 0.4347
-     - 570.5
+     - 61.7
+     - 72.53
+     - -5.231
+     - 0.3997
+     - 336.9
      - 0
      - no row
      - corners, 2026-12-20
    * - fast_hot_low
-     - 80.82
-     - 47.15
-     - -0.05401
-     - 0.2911
-     - 858.2
+     - 78.3
+     - 47.5
+     - -4.899
+     - 0.2479
+     - 595.6
      - 0
      - no row
      - corners, 2026-12-20
    * - hbt_wcs_rc_bcs
-     - 76.06
-     - 64.76
-     - -0.06063
-     - 0.5103
-     - 687.9
+     - 69.83
+     - 69.97
+     - -5.304
+     - 0.4739
+     - 440.4
      - 0
      - no row
      - corners, 2026-12-20
    * - hbt_bcs_rc_wcs
-     - 71.49
-     - 69.02
-     - -0.04538
-     - 0.5627
-     - 575.9
+     - 64.13
+     - 74.77
+     - -5.301
+     - 0.5236
+     - 375.4
      - 0
      - no row
      - corners, 2026-12-20
    * - typ vicm=1.5
-     - 73.71
-     - 67.27
-     - -0.0615
-     - 0.5979
-     - 582.5
+     - 66.81
+     - 73.09
+     - -5.314
+     - 0.5598
+     - 404
      - 0
      - no row
      - input_cm, 2026-12-20
    * - typ vicm=1.6
-     - 73.9
-     - 66.36
-     - -0.04419
-     - 0.4804
-     - 620.2
-     - 0.01
+     - 67.16
+     - 71.41
+     - -5.293
+     - 0.4428
+     - 401.3
+     - 0
      - no row
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.5
-     - 79.29
-     - 47.98
-     - -0.02933
-     - 0.2935
-     - 800.5
+     - 76.28
+     - 49.86
+     - -4.231
+     - 0.2578
+     - 544.2
      - 0
      - no row
      - input_cm, 2026-12-20
    * - slow_hot vicm=1.6
-     - 85.96
-     - 33.39
-     - 0.2015
-     - 0.1764
-     - 906.1
+     - 86.28
+     - 35.3
+     - -4.035
+     - 0.1411
+     - 628.3
      - 0
      - no row
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.5
-     - 72.49
-     - 69.11
-     - -0.06103
-     - 0.8279
-     - 491.3
+     - 65.27
+     - 75.11
+     - -6.156
+     - 0.789
+     - 399.7
      - 0
      - no row
      - input_cm, 2026-12-20
    * - fast_cold vicm=1.6
-     - 72.58
-     - 69.63
-     - -0.04695
-     - 0.7109
-     - 583.2
+     - 65.42
+     - 75.44
+     - -6.136
+     - 0.6724
+     - 395.8
      - 0
      - no row
      - input_cm, 2026-12-20
@@ -729,7 +869,7 @@ The table below gives the VTOP loop's margin and gain, the collector common-mode
 5. Misses
 =========
 
-13 of 68 lines miss a row or lack a figure. They are listed below.
+36 of 88 lines miss a row or lack a figure. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -739,40 +879,109 @@ The table below gives the VTOP loop's margin and gain, the collector common-mode
      - State
    * - slow
      - ac
-     - missed bandwidth (5.554), stretch not met bandwidth_stretch
+     - missed bandwidth (5.008), stretch not met bandwidth_stretch
    * - fast_hot_low
      - ac
-     - missed bandwidth (5.322), stretch not met bandwidth_stretch
+     - missed gain_code (0.3153), bandwidth (4.871), stretch not met bandwidth_stretch
    * - hbt_wcs_rc_bcs
      - ac
-     - missed gain_code (0.3086), bandwidth (5.442), stretch not met bandwidth_stretch
+     - missed gain_code (0.3675), bandwidth (4.924), stretch not met bandwidth_stretch
    * - slow vicm=1.5
      - ac
-     - missed gain_code_input_cm (0.4451)
+     - missed gain_code_input_cm (0.4172), bandwidth_input_cm (5.246)
+   * - slow vicm=1.6
+     - ac
+     - missed bandwidth_input_cm (4.813)
    * - fast_hot_low vicm=1.5
      - ac
-     - missed gain_code_input_cm (0.4145)
+     - missed gain_code_input_cm (0.5521), bandwidth_input_cm (5.136)
+   * - fast_hot_low vicm=1.6
+     - ac
+     - missed bandwidth_input_cm (4.647)
    * - hbt_wcs_rc_bcs vicm=1.5
      - ac
-     - missed gain_code_input_cm (0.6596)
+     - missed gain_code_input_cm (0.694), bandwidth_input_cm (5.319)
+   * - hbt_wcs_rc_bcs vicm=1.6
+     - ac
+     - missed bandwidth_input_cm (4.603)
    * - hbt_bcs_rc_wcs vicm=1.6
      - ac
-     - missed gain_code_input_cm (0.5359)
+     - missed gain_code_input_cm (0.6031), bandwidth_input_cm (5.866)
+   * - slow vdd=2.375
+     - ac
+     - missed bandwidth_supply (5.008)
+   * - slow vdd=2.625
+     - ac
+     - missed gain_code_supply (0.5005)
+   * - fast_hot_low vdd=2.375
+     - ac
+     - missed gain_code_supply (0.3153), bandwidth_supply (4.871)
+   * - fast_hot_low vdd=2.625
+     - ac
+     - missed gain_code_supply (0.6888)
+   * - hbt_wcs_rc_bcs vdd=2.375
+     - ac
+     - missed gain_code_supply (0.5095), bandwidth_supply (4.597)
+   * - hbt_wcs_rc_bcs vdd=2.625
+     - ac
+     - missed gain_code_supply (0.7319), bandwidth_supply (5.835)
+   * - hbt_bcs_rc_wcs vdd=2.375
+     - ac
+     - missed gain_code_supply (0.3695), bandwidth_supply (5.636)
    * - typ vicm=1.5
      - ac
-     - missed gain_code (0.3809), gain_code_input_cm (0.3809), stretch not met bandwidth_stretch
+     - missed gain_code (0.3426), gain_code_input_cm (0.3426), stretch not met bandwidth_stretch
    * - typ vicm=1.6
      - ac
-     - missed gain_code (0.3113), bandwidth (5.785), gain_code_input_cm (0.3113), stretch not met bandwidth_stretch
+     - missed bandwidth (5.198), bandwidth_input_cm (5.198), stretch not met bandwidth_stretch
    * - slow_hot vicm=1.5
      - ac
-     - missed gain_step (0.3016), gain_code (1.463), bandwidth (5.412), gain_code_input_cm (1.463), gain_step_input_cm (0.3016), stretch not met bandwidth_stretch
+     - missed gain_step (0.3122), gain_code (1.602), bandwidth (4.922), gain_code_input_cm (1.602), gain_step_input_cm (0.3122), bandwidth_input_cm (4.922), stretch not met bandwidth_stretch
    * - slow_hot vicm=1.6
      - ac
-     - missed gain_code (1.09), bandwidth (4.964), gain_code_input_cm (1.09), stretch not met bandwidth_stretch
+     - missed gain_code (1.248), bandwidth (4.528), gain_code_input_cm (1.248), bandwidth_input_cm (4.528), stretch not met bandwidth_stretch
    * - fast_cold vicm=1.5
      - ac
-     - missed gain_code (0.6809), gain_code_input_cm (0.6809)
+     - missed gain_code (0.5179), gain_code_input_cm (0.5179)
    * - fast_cold vicm=1.6
      - ac
-     - missed gain_code (0.311), gain_code_input_cm (0.311), stretch not met bandwidth_stretch
+     - missed gain_code (0.4233), gain_code_input_cm (0.4233), stretch not met bandwidth_stretch
+   * - fast_cold vicm=1.5
+     - stb
+     - missed converter_phase_margin (41.62), converter_phase_margin (48.41)
+   * - fast_cold vicm=1.6
+     - stb
+     - missed converter_phase_margin (41.54), converter_phase_margin (54.5)
+   * - typ vdd=2.375 vicm=1.5
+     - ac
+     - missed bandwidth_supply (5.348)
+   * - typ vdd=2.375 vicm=1.6
+     - ac
+     - missed bandwidth_supply (4.855)
+   * - typ vdd=2.625 vicm=1.5
+     - ac
+     - missed gain_code_supply (0.9041)
+   * - slow_hot vdd=2.375 vicm=1.5
+     - ac
+     - missed gain_code_supply (1.602), gain_step_supply (0.3122), bandwidth_supply (4.922)
+   * - slow_hot vdd=2.375 vicm=1.6
+     - ac
+     - missed gain_code_supply (1.248), bandwidth_supply (4.528)
+   * - slow_hot vdd=2.625 vicm=1.5
+     - ac
+     - missed gain_code_supply (1.675), gain_step_supply (0.3241)
+   * - slow_hot vdd=2.625 vicm=1.6
+     - ac
+     - missed gain_code_supply (1.002), bandwidth_supply (5.356)
+   * - fast_cold vdd=2.375 vicm=1.5
+     - ac
+     - missed gain_code_supply (0.6034), bandwidth_supply (5.703)
+   * - fast_cold vdd=2.375 vicm=1.6
+     - ac
+     - missed gain_code_supply (1.112), bandwidth_supply (5.122)
+   * - fast_cold vdd=2.625 vicm=1.5
+     - ac
+     - missed gain_code_supply (0.5179)
+   * - fast_cold vdd=2.625 vicm=1.6
+     - ac
+     - missed gain_code_supply (0.4233)

@@ -260,13 +260,16 @@ and ran no mismatch bench. Its findings and what was done with them are listed b
        replica switches' on-resistance, which no loop holds, and temperature on the replica
        ladder.
      - blocks gain_code
-     - Document fixed. The replica switch share was lowered; the rail of their own is not built.
+     - Document fixed. A rail of their own was sized with a behavioural aid in a scratch netlist:
+       it narrows the input common-mode spread but bares the loop-gain variation (2.8 dB over the
+       corners), so it is not built before the loop is (doc/failures.rst, 5.7).
      - ac at every corner
    * - B6
      - Input common mode was missing: VGON follows it, EC does not, so code 7 moves 0.69 dB
        between 1.50 and 1.60 V at typical.
      - blocks gain_code_input_cm
-     - Document fixed; the lower replica switch share reduces it (section 4 of the budget).
+     - Document fixed; the circuit is unchanged here (doc/failures.rst, 5.2 and 5.7), and the row
+       stays open.
      - ac with ``at = {vicm = [1.50, 1.60]}``
    * - B7
      - Mp is in triode at typical too (0.48 V of Vsd against 0.62 V of Vdsat).
@@ -296,4 +299,9 @@ and ran no mismatch bench. Its findings and what was done with them are listed b
 
 The crossings that the specification asks for before the corners close run as ``make
 crossings`` on the whole amplifier and both block benches; doc/crossings.rst holds the table of
-the last run.
+the last run (2026-12-20, schematic). No block stops working at a crossing: the block benches,
+stb's common-mode and VGON loops, vce_max and tail_margin hold everywhere. The 36 lines that miss
+are the gain, bandwidth and converter-margin rows that stand open in signoff/pending, with the
+transistors against the passives (hbt wcs, rppd bcs) and fast and hot at 2.375 V adding 0.3 to
+0.7 dB of code-7 gain error. They are kept as the rows gain_code_supply, gain_code_input_cm and
+bandwidth_supply rather than as rows of their own.

@@ -265,3 +265,14 @@ The rebuild traded bandwidth and the hot code-7 gain for offset and matching. Se
 5.4 show why none of the three levers tried closes both at once in this topology: a loop that
 keeps its gain at 2.375 V and slow process is too slow with an hv NMOS replica tail, and the
 replica switches' on-resistance needs a hold of its own.
+
+5.7 A held replica rail alone widens the corner spread
+------------------------------------------------------
+To size the benefit of a gate rail of the replica switches' own, a scratch netlist drove each
+replica switch gate from a behavioural source at its main switch's gate voltage plus the
+difference between the replica's and the pair's emitter common mode; this is a measuring aid,
+not a circuit. Untrimmed, code 7 then moved 0.17 dB between 1.50 and 1.60 V in at typical (0.69 dB
+before), but it ran from 12.75 dB at slow_hot to 15.52 dB at fast_cold and moved 0.9 dB over the
+supply at typical. The replica switches' on-resistance had been masking the converter loop's
+gain variation, which the held rail leaves bare. The loop has to hold its gain at 2.375 V before
+the rail can close gain_code.
