@@ -5,6 +5,8 @@
 *---- wire loads --------------------------------------------------------
 * Estimates for the floorplan of one lane: the core in the middle, the
 * buffer beside it, the bias and common-mode cells on the supply side.
+* They cover only the wiring between the cells, so they stay when the
+* drawn core brings its own wiring from its extraction.
 .subckt vga_wires INP INN CP CN OUTP OUTN VTOP VGON VEE
 * pad side to pair bases, 120 um of Metal3 at 0.1 fF/um
 Cinp   INP   VEE  12f

@@ -138,7 +138,8 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took 468 s (under 8 minutes) on 8 cores on 2026-12-20.
+A full `.ci/run` in a fresh clone with an empty HOME took 694 s (under 12 minutes) on 8 cores on 2026-12-20,
+with both configurations OPEN.
 
 ## 4. Files
 
