@@ -56,7 +56,7 @@ fixed-seed mismatch samples at typ.
 
 | Row | Limit | Schematic typ | Schematic worst (corner) | Extracted typ | Extracted worst (corner) | State |
 |---|---|---|---|---|---|---|
-| gain_step | at most 0.3 dB | 0.001 dB | 0.284 dB (slow_hot) | 0.003 dB | 0.286 dB (slow_hot) | met on both |
+| gain_step | at most 0.3 dB | 0.001 dB | 0.284 dB (slow_hot) | 0.003 dB | 0.286 dB (slow_hot) | met; the core row is listed as a tool item |
 | gain_code | at most 0.3 dB | 0.003 dB | 1.41 dB (slow_hot) | 0.010 dB | 1.41 dB (slow_hot) | pending |
 | bandwidth | at least 6 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | pending |
 | linearity | at most 2 % | 0.67 % | 1.45 % (slow_hot) | | | met |
