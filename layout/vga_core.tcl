@@ -512,6 +512,22 @@ set e1  [net [lindex [members Qm] 0] 2]
 set e2  [net [lindex [members Qm] end] 2]
 set ec1 [net [lindex [members Qc] 0] 2]
 set ec2 [net [lindex [members Qc] end] 2]
+# ---- ladder tier -----------------------------------------------------------------------
+# Lower channel, switch row, upper channel and heads above the lower bus at yb, then the upper
+# bus and the ladder columns; returns the upper bus's bottom edge.
+proc tier {order found upper lower xs above below yb switches tails width layer} {
+    set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
+    set y [channel $below [expr {$yb + $hb + 0.4}]]
+    set ::switch_y($upper) [expr {$y + 0.3}]
+    set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members $switches] {mos_height $m}]]}]
+    set y [channel $above $y]
+    set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
+    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members $tails] 0]] + 5.0)}]
+    set ::bands($upper) [list $yt [expr {$yt + $width}] $layer]
+    ladder $order $found $upper $lower $xs $above $below
+    return $yt
+}
+
 proc on {names index value} { lmap n $names { if {[net $n $index] ne $value} continue; set n } }
 
 proc build {} {
@@ -580,15 +596,7 @@ proc build {} {
 
     # replica ladder and its tails
     set yb $y
-    set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $copy_order { lassign [dict get $copy $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
-    set y [channel rb [expr {$yb + $hb + 0.4}]]
-    set ::switch_y($ec1) [expr {$y + 0.3}]
-    set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members Mrs] {mos_height $m}]]}]
-    set y [channel ra $y]
-    set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $copy_order { lassign [dict get $copy $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
-    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members Mr] 0]] + 5.0)}]
-    set ::bands($ec1) [list $yt [expr {$yt + $replica}] 7]
-    ladder $copy_order $copy $ec1 $ec2 $xs ra rb
+    set yt [tier $copy_order $copy $ec1 $ec2 $xs ra rb $yb Mrs Mr $replica 7]
     set x $xtail
     foreach name [members Mr] {
         set mark [llength $::pins]
@@ -624,15 +632,7 @@ proc build {} {
     # main ladder between E2 and E1, tails at the right
     set yb [expr {$y + $band}]
     set ::bands($e2) [list $y $yb 7]
-    set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
-    set y [channel lb [expr {$yb + $hb + 0.4}]]
-    set ::switch_y($e1) [expr {$y + 0.3}]
-    set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members Ms] {mos_height $m}]]}]
-    set y [channel la $y]
-    set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $main $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
-    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members Mt] 0]] + 5.0)}]
-    set ::bands($e1) [list $yt [expr {$yt + $band}] 6]
-    ladder $order $main $e1 $e2 $xs la lb
+    set yt [tier $order $main $e1 $e2 $xs la lb $yb Ms Mt $band 6]
     foreach s {2 1} {
         set x $xtail
         foreach name [on [members Mt] 0 [expr {$s == 1 ? $e1 : $e2}]] {
