@@ -9,15 +9,15 @@ import pytest
 
 from conftest import ROOT
 
-SCHEMATICS = [("tools/vga_buf_sch.py", "xschem/vga_buf.sch"),
-              ("tools/eq_in_sch.py", "xschem/eq_in.sch")]
+SIZED = ["vga_buf", "eq_in"]
 
 
-@pytest.mark.parametrize("generator, committed", SCHEMATICS)
-def test_schematic_is_current(case_dir, generator, committed):
-    fresh = case_dir / "fresh.sch"
-    subprocess.run([sys.executable, str(ROOT / generator), str(fresh)], check=True, cwd=ROOT)
-    assert fresh.read_text() == (ROOT / committed).read_text(), f"rerun {generator}"
+@pytest.mark.parametrize("cell", SIZED)
+def test_schematic_is_current(case_dir, cell):
+    # drawn in xschem; the sizing script only sets values, so a current drawing stays as it is
+    sized = case_dir / f"{cell}.sch"
+    subprocess.run([sys.executable, str(ROOT / "tools" / f"{cell}_sch.py"), str(sized)], check=True, cwd=ROOT)
+    assert sized.read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text(), f"rerun tools/{cell}_sch.py"
 
 
 def test_core_sizes_are_current(case_dir):
