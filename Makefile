@@ -61,4 +61,4 @@ mismatch: setup netlist
 clean:
 	rm -rf build/netlist build/signoff build/bench build/layout build/crossings
 
-include layout/layout.mk benches/crossings/crossings.mk
+include layout/layout.mk benches/crossings/crossings.mk model/model.mk
