@@ -11,8 +11,8 @@ drystep-vga design review
 
 The plan was reviewed before design by reading it against the specification and the kit's model
 files, with hand calculation only. A second reading of the plan added four cases (R1 to R4), a
-reading of the first circuit cases 9 to 15, and a review of the correction budget cases B1 to
-B10. This
+reading of the first circuit cases 9 to 15, a review of the correction budget cases B1 to
+B10, and a reading of the model's fit against the transistor runs cases M1 to M5. This
 table keeps each failing case, its severity, what the design does about it and the run that shows
 it. "Schematic" runs are the sign-off benches of ``signoff/drystep.toml`` on the transistor-level
 schematic at the five corners; the run named in the last column is the one whose figures are
@@ -294,7 +294,58 @@ and ran no mismatch bench. Its findings and what was done with them are listed b
      - Document fixed.
      - 
 
-5. Runs
+5. Reading of the model
+=======================
+
+The model bench's figures and comparison tables at the five corners (``make model-check
+CORNER=all``, 2026-12-20) and the typical responses of the model and the transistors, plotted
+together, were read against each other. The cases below came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A pole pair fitted up to each code's -3 dB frequency misses codes 0 and 1 by 1.0 and
+       0.4 dB at typical, because their peaking comes from the pair's emitter node, not from a
+       pole pair.
+     - blocks model_agreement
+     - The pair is fitted and judged up to the code's -3 dB frequency or 12.5 GHz, the symbol
+       rate of the PAM4 records, whichever is lower. Above 12.5 GHz the model of codes 0 to 2
+       falls faster than the transistors; the error up to their own -3 dB frequency is printed
+       as wide_err_db and stated in the datasheet.
+     - model.wide_err_db_0 to 7
+   * - M2
+     - Gain taken from the ac bench and compared on the same ac bench agrees by construction.
+     - check of no value
+     - The row also takes the gain of a 1 GHz tone at 400 mVppd output in a transient at every
+       code, which no fit uses, and judges the larger of the two differences.
+     - model.tone_err_db
+   * - M3
+     - The first fit let the gain float with the poles, which moved the code-0 gain by 0.24 dB
+       to fit the peaking.
+     - blocks model_agreement
+     - The gain is the 100 MHz gain, divided by the input divider; only the pole pair is fitted.
+     - test_folder_fit_known
+   * - M4
+     - The long-record eye width was taken over phases from one symbol boundary to the next, so
+       an eye that straddles the boundary read 20 % wide at code 0 instead of 59 %.
+     - wrong figure
+     - The phases now run one UI around the best phase of the first 400 symbols.
+     - test_long_eye_width
+   * - M5
+     - At slow_hot the fits of codes 2 and 7 give q of 0.07 and 0.06, a pole pair that is one
+       real pole at 12 and 4.7 GHz and one far above.
+     - none
+     - Kept: the pair then stands for a single pole, and the datasheet gives q with fn.
+     - 
+
+6. Runs
 =======
 
 The crossings that the specification asks for before the corners close run as ``make

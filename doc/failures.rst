@@ -276,3 +276,62 @@ before), but it ran from 12.75 dB at slow_hot to 15.52 dB at fast_cold and moved
 supply at typical. The replica switches' on-resistance had been masking the converter loop's
 gain variation, which the held rail leaves bare. The loop has to hold its gain at 2.375 V before
 the rail can close gain_code.
+
+6. Rows still missed after three attempts
+=========================================
+The rows below have three or more recorded attempts (5.6) and are still missed on the schematic.
+For each, the analysis gives the bound that the circuit as built runs into and what it would
+take to move it. The analysis covers this topology: an hv NMOS replica tail closing the
+converter loop, the replica ladder at VCC less two Vbe, and a 2.375 V supply at slow process. It
+does not show the rows out of reach for every circuit of parallel correction, and no circuit
+outside this topology was tried.
+
+6.1 gain_code (best 1.26 dB, slow_hot)
+--------------------------------------
+The code-7 gain is a sum of the uncorrected gain and the correction, which carries 25 to 30 % of
+it. The correction is the converter loop's share T/(1 + T) of the replica current, and the
+replica current is the diode voltage over the replica ladder, whose switches are 70 % of their
+branch. Two terms move with the corner:
+
+- T/(1 + T) falls from 0.78 at typical to 0.63 at slow and slow_hot, which alone takes
+  0.28 x 0.15 / 0.78, about 5 % or 0.47 dB, off code 7. The loop source Mp holds Y at GT plus one
+  Vbe, about 2.03 V, so at 2.375 V it has 0.35 V of Vsd against a Vdsat of 0.6 V and stays in
+  triode. Keeping T at its typical value needs about 0.3 V more room at Y, which the 2.375 V
+  supply does not give with a PMOS source above a Vbe and a tail gate.
+- The replica switches' on-resistance follows VCC, temperature and the input common mode
+  (section 4 of the correction budget), about 0.9 dB at slow_hot.
+
+Both need a change of topology: a loop whose source does not stack on GT plus a Vbe, and a gate
+rail of the replica switches' own. The behavioural held rail of 5.7 showed that the second
+without the first widens the spread to 2.8 dB. The rows gain_code_supply and
+gain_code_input_cm follow from the same two terms.
+
+6.2 bandwidth (best 5.17 GHz, slow_hot)
+---------------------------------------
+Without correction the code-7 bandwidth is 10 GHz. Above the converter loop's unity-gain
+frequency the correction's 25 to 30 % of the gain is lost, so the -3 dB point sits where the
+loop gain has fallen to about one. That frequency is the replica tail's gm over the capacitance
+at Y: about 5 mS at 1 mA for the hv NMOS against 100 fF or more (the loop source, the follower
+bases and the converter collectors), or 2 to 4 GHz at slow_hot. Reaching 6 GHz at slow_hot needs
+a unity-gain frequency near 15 GHz, three to four times the gm over C of an hv NMOS at this
+current; a larger replica tail adds its own capacitance at GT in the same ratio. Attempts 1 to 4
+moved the figure between 4.41 and 5.17 GHz, and every faster loop tried lost its gain at
+2.375 V (5.3, 5.4).
+
+6.3 function (best 45.1 %, slow_hot)
+------------------------------------
+The eye at code 7, slow_hot, is closed by the two rows above: the code-7 levels are 1.4 dB small
+and the response is 4.7 GHz wide at 12.5 GBd. The model of section 7 of the datasheet, fitted at
+slow_hot, gives the same eye within a few points, so no third mechanism is hidden there. The row
+follows 6.1 and 6.2.
+
+6.4 offset (best 2.26 mV) and gain_mismatch (best 1.19 %)
+---------------------------------------------------------
+Every npn13G2 instance draws 2.6 mV of Vbe whatever its size, so only the count of instances
+averages the voltage-domain groups. The budget (correction budget, section 2) shows that the
+replica diodes and converters would need about 15 and 26 units a side to fit 1.7 mV. Eight
+diodes a side stopped the operating point in 33 of 40 samples (5.1), and 26 converters would
+more than triple the converter collector capacitance at Y, which sets the loop speed of 6.2. The main units' current share
+against the sense units, 1.22 mV, falls only with more main and sense units, which load the
+input pole. The gain mismatch is led by the VGON hold (0.75 %) and the sense share (0.60 %).
+Both rows trade against bandwidth through the same node Y in this topology.

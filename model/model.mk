@@ -11,7 +11,7 @@ comma          := ,
 empty          :=
 space          := $(empty) $(empty)
 
-.PHONY: model-check model-pam4 model-linearity
+.PHONY: model-check model-pam4 model-linearity plots
 
 model-check: setup netlist
 	@for corner in $(MODEL_CORNERS); do case " $(CORNERS) " in *" $$corner "*) ;; \
@@ -44,3 +44,7 @@ model-pam4: setup
 
 model-linearity: setup
 	$(call model_record,linearity)
+
+# datasheet plots into doc/plots
+plots: setup
+	$(PYTHON) tools/plots.py

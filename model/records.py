@@ -51,13 +51,17 @@ def prepare(folder: Path, cards: Path) -> None:
 
 
 # ---- long PAM4 -------------------------------------------------------------------------------
-def openings(time: np.ndarray, wave: np.ndarray, symbols: np.ndarray, delay: int, skip: float,
+def openings(time: np.ndarray, wave: np.ndarray, symbols: np.ndarray, centre: float, skip: float,
              phases: int = 64) -> np.ndarray:
-    """Smallest of the three eye openings (V) at each sampling phase of the UI, at one symbol delay."""
+    """Smallest of the three eye openings (V) at phases from one UI before centre to one after.
+
+    centre is the sampling time of symbol 0, so symbol n is sampled at n UI + centre + offset,
+    with the offset in steps of UI / phases.
+    """
     index = np.arange(symbols.size)
     result = []
-    for step in range(phases):
-        when = (index + delay) * UI_S + step * UI_S / phases
+    for step in range(-phases, phases + 1):
+        when = index * UI_S + centre + step * UI_S / phases
         keep = (when >= skip) & (when <= time[-1])
         samples = np.interp(when[keep], time, wave)
         sent = symbols[keep]
@@ -65,18 +69,28 @@ def openings(time: np.ndarray, wave: np.ndarray, symbols: np.ndarray, delay: int
     return np.array(result)
 
 
-def long_eye(time: np.ndarray, wave: np.ndarray, symbols: np.ndarray, skip: float) -> dict:
+def long_eye(time: np.ndarray, wave: np.ndarray, symbols: np.ndarray, skip: float, phases: int = 64) -> dict:
     """Eye height (% of the level spacing) and width (% of the UI) over the whole record.
 
-    The symbol delay comes from the first 400 symbols, because a search over every delay of a
-    32768-symbol record would take hours; the openings are then taken over all symbols.
+    The symbol delay and phase come from the first 400 symbols, because a search over every delay
+    of a 32768-symbol record would take hours. The openings are then taken over all symbols, one
+    UI either side of that phase, and the width is the open run of phases around the best one.
     """
     head = time <= skip + 400 * UI_S
-    delay = eye(time[head], wave[head], symbols, UI_S, SPACING_V, skip)["delay_symbols"]
-    opening = openings(time, wave, symbols, delay, skip)
-    return {"eye_pct": 100 * opening.max() / SPACING_V, "eye_mv": 1e3 * opening.max(),
-            "eye_width_pct": 100 * np.count_nonzero(opening > 0) / opening.size, "delay_symbols": delay,
-            "phase_ps": 1e12 * UI_S * int(np.argmax(opening)) / opening.size}
+    first = eye(time[head], wave[head], symbols, UI_S, SPACING_V, skip)
+    centre = first["delay_symbols"] * UI_S + first["eye_phase_ps"] * 1e-12
+    opening = openings(time, wave, symbols, centre, skip, phases)
+    best = int(np.argmax(opening))
+    low = high = best
+    if opening[best] > 0:
+        while low > 0 and opening[low - 1] > 0:
+            low -= 1
+        while high < opening.size - 1 and opening[high + 1] > 0:
+            high += 1
+    width = min(phases, high - low + 1) if opening[best] > 0 else 0
+    return {"eye_pct": 100 * opening[best] / SPACING_V, "eye_mv": 1e3 * opening[best],
+            "eye_width_pct": 100 * width / phases,
+            "centre_s": centre + ((low + high) / 2 - phases) * UI_S / phases}
 
 
 def pam4_record(folder: Path, cards: Path) -> list[tuple[str, float]]:
@@ -119,7 +133,7 @@ def eye_plot(path: Path, time: np.ndarray, wave: np.ndarray, result: dict, skip:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    centre = result["delay_symbols"] * UI_S + result["phase_ps"] * 1e-12
+    centre = result["centre_s"]
     grid = np.arange(skip, time[-1], 0.5e-12)
     folded = ((grid - centre + UI_S) % (2 * UI_S)) - UI_S
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)

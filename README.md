@@ -131,6 +131,10 @@ runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.toml`, then pr
 | `make layout` | the vga_core layout from `layout/vga_core.tcl` into `build/layout`, with its strap resistances |
 | `make layout-png` | the picture of the drawn core, `doc/vga_core_layout.png` |
 | `make crossings` | the shortest benches at the crossings, and the table in `doc/crossings.rst` (outside CI) |
+| `make model-check CORNER=typ` | the model bench at one corner (`CORNER=all` for the five): transistor runs, fit, OpenVAF, model runs, and the comparison code by code |
+| `make model-pam4` | 32768 PAM4 symbols at 12.5 GBd through the model at codes 0 and 7, every corner, with eye plots (outside CI) |
+| `make model-linearity` | the dc transfer of the model at every code and corner, with its linearity error (outside CI) |
+| `make plots` | the datasheet's plots in `doc/plots/` from the sign-off and model runs |
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges the
 benches against the specification's locked limits in `signoff/drystep.limits.toml` and
@@ -145,12 +149,13 @@ with both configurations OPEN.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells; vga_core is drawn and sized by `tools/vga_core_sch.py`, vga_buf and eq_in are written by their generators in `tools/` |
+| `xschem/` | leaf cells, drawn with wires and arrayed unit groups; `tools/vga_core_sch.py`, `tools/vga_buf_sch.py` and `tools/eq_in_sch.py` set their sizes |
 | `layout/` | the Magic script that draws vga_core, its make fragment and picture generator |
 | `spice/` | the top level `vga` and its wire loads |
 | `benches/` | one ngspice deck a bench, the shared fixture, the PAM4 pattern, block benches |
 | `measure/` | extractors: gain and bandwidth, linearity, PAM4 eye, Vce, start-up |
-| `tools/` | schematic generators, ladder trim, PAM4 pattern, op probe list, `make bench` |
+| `model/` | the Verilog-A model `vga.va`, its fit, the model bench, the long records and their make fragment |
+| `tools/` | sizing scripts, ladder trim, PAM4 pattern, op probe list, plots, `make bench` |
 | `tests/` | pytest tests of the extractors and generators; `tests/faults/` holds planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, correction budget, crossings table, layout picture |
+| `doc/` | datasheet and its plots, design review table, failure notes, correction budget, crossings table, layout picture |
