@@ -14,6 +14,10 @@ the degeneration ladder, and the replica current reaches the hv NMOS tails throu
 one tail finger and four emitter followers on the tail gates. The correction follows the gain
 code with no headroom cost. Its budget is in `doc/correction_budget.rst`.
 
+The datasheet, `doc/datasheet.rst`, is the document for a user of the IP: pins, operating
+conditions, every row of the specification with its source and run, the main curves, the
+Verilog-A model `model/vga.va` and the long records that run on it.
+
 ## 1. Block diagram
 
     IREF --> [vga_bias] --NB_CORE, NB_BUF, NB_OTA, VGON--> tails, correction, sinks, OTA, switches
@@ -47,8 +51,10 @@ replica tail gates, joined at the top level, so that the stb bench can break the
 ## 2. Results
 
 The schematic figures below come from `signoff run signoff/drystep.toml` and the extracted ones
-from `signoff run signoff/core.toml`, both on 2026-12-20 on the commit that carries this README, as `.ci/run`
-runs them. "Schematic" is the transistor-level schematic of every cell with estimated wire
+from `signoff run signoff/core.toml`, both run by `make signoff` from 2026-12-20 23:52 to
+2026-12-21 00:04 UTC on the circuit of the commit that carries this README, as `.ci/run` runs
+them. The model row is the model bench of the same drystep run, the Verilog-A model against the
+schematic at each corner. "Schematic" is the transistor-level schematic of every cell with estimated wire
 loads. "Extracted" is the whole amplifier with the drawn vga_core extracted (capacitance only) and
 the other cells from their schematics; only the gain and bandwidth rows run that way. "Worst" is
 the worst of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch are 40
@@ -68,7 +74,7 @@ fixed-seed mismatch samples at typ.
 | function_typ | eye at least 50 % | 59.4 % (code 7), 94.3 % (code 0) | | | | met |
 | function | eye at least 50 % | 59.4 % | 35.7 % (slow_hot, code 7) | | | pending |
 | startup | at most 500 ns | 98.7 ns | 109.6 ns (slow) | | | met |
-| model_agreement | at most 0.3 dB | | | | | pending, not built |
+| model_agreement | at most 0.3 dB | 0.130 dB | 0.197 dB (fast) | | | met (model against schematic) |
 | bandwidth_stretch | at least 8 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | stretch, not met |
 | offset_stretch | sigma at most 1 mV | 2.28 mV | | | | stretch, not met |
 
