@@ -334,9 +334,10 @@ together, were read against each other. The cases below came out of that reading
      - test_folder_fit_known
    * - M4
      - The long-record eye width was taken over phases from one symbol boundary to the next, so
-       an eye that straddles the boundary read 20 % wide at code 0 instead of 59 %.
+       an eye that straddles the boundary read 20 % wide at code 0 instead of 81 %.
      - wrong figure
-     - The phases now run one UI around the best phase of the first 400 symbols.
+     - The phases now run one UI either side of the best phase of the first 400 symbols, and
+       the width is the open run of phases around the best one.
      - test_long_eye_width
    * - M5
      - At slow_hot the fits of codes 2 and 7 give q of 0.07 and 0.06, a pole pair that is one

@@ -299,7 +299,8 @@ branch. Two terms move with the corner:
   triode. Keeping T at its typical value needs about 0.3 V more room at Y, which the 2.375 V
   supply does not give with a PMOS source above a Vbe and a tail gate.
 - The replica switches' on-resistance follows VCC, temperature and the input common mode
-  (section 4 of the correction budget), about 0.9 dB at slow_hot.
+  (section 4 of the correction budget). It takes the rest of the 1.41 dB at slow_hot, about
+  0.9 dB.
 
 Both need a change of topology: a loop whose source does not stack on GT plus a Vbe, and a gate
 rail of the replica switches' own. The behavioural held rail of 5.7 showed that the second
@@ -335,3 +336,33 @@ more than triple the converter collector capacitance at Y, which sets the loop s
 against the sense units, 1.22 mV, falls only with more main and sense units, which load the
 input pole. The gain mismatch is led by the VGON hold (0.75 %) and the sense share (0.60 %).
 Both rows trade against bandwidth through the same node Y in this topology.
+
+7. Model
+========
+
+The failures below were met while the model and its long records were built (model bench and
+``make model-pam4`` at typical, 2026-12-20).
+
+7.1 Pole pair fitted over the whole band
+----------------------------------------
+The first fit took the gain, the natural frequency and the quality factor together, in least
+squares down to 6 dB below the 100 MHz gain. At code 0 the transistors peak by 1.3 dB near
+10 GHz and fall to -3 dB only at 33 GHz, a shape that a pole pair does not hold; the fit moved
+the gain by 0.24 dB and missed the band by 1.13 dB. Fix: the gain is the 100 MHz gain, and the
+pole pair is chosen for the smallest largest error up to the code's -3 dB frequency or 12.5 GHz,
+whichever is lower. The largest error over the codes became 0.13 dB at typical.
+
+7.2 Eye search over every delay of a long record
+------------------------------------------------
+The PAM4 eye extractor of the benches tries every symbol delay from zero to the end of the
+record. On 32768 symbols that is about 10^9 samples a phase, and the first long run did not end
+in ten minutes. Fix: the delay and phase come from the first 400 symbols, and the whole record
+is then sampled at that delay only.
+
+7.3 Eye width cut at the UI boundary
+------------------------------------
+The first width measure took the phases from one symbol boundary to the next. The code-0 eye of
+the model straddled that boundary, so it read 20 % wide. Fix: the phases run one UI either side
+of the best phase, and the width is the open run around it (81 % at code 0, typical). A test on
+an ideal record with 25 ps edges and three lags holds the width to (80 - 25 + 12.5) / 80 of the
+UI.
