@@ -148,8 +148,9 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took 694 s (under 12 minutes) on 8 cores on 2026-12-20,
-with both configurations OPEN.
+A full `.ci/run` in a fresh clone with an empty HOME took 827 s (under 14 minutes) on 8 cores on
+2026-12-21, with both configurations OPEN. The model bench takes about 4 minutes of it at each
+corner, run side by side.
 
 ## 4. Files
 
