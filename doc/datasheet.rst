@@ -144,8 +144,9 @@ The IP is specified and simulated under the conditions in the table below.
      - 100
      -
 
-The corners of the sign-off tie the supply to the process, as the next table shows. The supply
-and input common-mode rows of section 5 run each corner at both ends of their range as well.
+The corners of the sign-off tie the supply to the process, as the next table shows. The
+project's own supply and input common-mode rows, listed in the README, run each corner at both
+ends of those ranges as well.
 
 .. list-table::
    :header-rows: 1
