@@ -38,13 +38,13 @@ def spice_init(folder: Path) -> None:
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder: Path, deck: Path, expected: list[str]) -> str:
+def simulate(folder: Path, deck: Path, expected: list[str], timeout_s: int = SIM_TIMEOUT_S) -> str:
     log = deck.with_suffix(".log")
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             timeout=SIM_TIMEOUT_S)
+                             timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran past {SIM_TIMEOUT_S} s") from None
+        raise BenchError(f"{deck.name}: ngspice ran past {timeout_s} s") from None
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log}")

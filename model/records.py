@@ -3,7 +3,6 @@
 # ------------------------------------------------------------
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 from measure.common import MeasureError, read_table
 from measure.eye import eye, read_wave
 from measure.linearity import linearity
-from model.bench import ROOT, BenchError, compile_model
+from model.bench import ROOT, BenchError, compile_model, simulate
 
 sys.path.insert(0, str(ROOT / "tools"))
 import pam4  # noqa: E402
@@ -26,19 +25,8 @@ SIM_TIMEOUT_S = 3600
 
 
 def run_deck(folder: Path, name: str, text: str, expected: list[str]) -> None:
-    deck = folder / name
-    deck.write_text(text)
-    try:
-        run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                             timeout=SIM_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {SIM_TIMEOUT_S} s") from None
-    deck.with_suffix(".log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in run.stdout.splitlines()):
-        raise BenchError(f"{name}: ngspice failed, see {deck.with_suffix('.log')}")
-    missing = [file for file in expected if not (folder / file).is_file()]
-    if missing:
-        raise BenchError(f"{name}: wrote no {', '.join(missing)}")
+    (folder / name).write_text(text)
+    simulate(folder, folder / name, expected, SIM_TIMEOUT_S)
 
 
 def prepare(folder: Path, cards: Path) -> None:
