@@ -5,8 +5,11 @@
 * The cells are joined exactly as in spice/vga.spice, except that each
 * loop passes through a Tian probe: VTOP between vga_cmota and its loads,
 * the gate rail between the VGON driver and the replica switch gate, and
-* the correction's converter loop between the tail-gate driver and the
-* replica tail gate of side 1 (side 2 closed).
+* the correction's converter loop between the tail-gate drivers and the
+* replica tail gates of both sides at once. The converter loop is run
+* twice, with differential and with common-mode injection, because the
+* two sides share the replica ladder and a one-sided break measures
+* neither mode.
 * tests/test_generated.py checks that the wiring stays equal to vga.spice.
 .include ../spice/vga.spice
 .param vicm=1.55 code=0
@@ -28,9 +31,10 @@ vcmloop   VTOP     VTOPDRIVE  dc 0 ac 0
 icmloop   0        VTOP       dc 0 ac 0
 vrploop   VGSENSE  VGON       dc 0 ac 0
 irploop   0        VGSENSE    dc 0 ac 0
-vcvloop   GR1      GT1        dc 0 ac 0
-icvloop   0        GR1        dc 0 ac 0
-vcvside2  GR2      GT2        dc 0
+vcvloop1  GR1      GT1        dc 0 ac 0
+icvloop1  0        GR1        dc 0 ac 0
+vcvloop2  GR2      GT2        dc 0 ac 0
+icvloop2  0        GR2        dc 0 ac 0
 
 *---- load ----------------------------------------------------------------
 xeq    VCCEQ 0 OUTP OUTN IBEQ  eq_in
@@ -90,31 +94,56 @@ foreach c 0 7
   echo "replica_ugf_hz = $&rp_ugf"
   alter irploop acmag=0
 
-  * converter loop of the correction, side 1 broken at the replica tail gate
-  alter vcvloop acmag=1
-  alter icvloop acmag=0
-  ac dec 40 1e5 2e11
-  let vdrive = v(gt1)
-  let vload = v(gr1)
-  set voltage_run = $curplot
-  alter vcvloop acmag=0
-  alter icvloop acmag=1
-  ac dec 40 1e5 2e11
-  let idrive = i(vcvloop)
-  let tv = -{$voltage_run}.vdrive / {$voltage_run}.vload
-  let ti = idrive / (1 - idrive)
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loopmag = mag(loop)
-  let loopphase = cph(loop) * 180 / pi
-  meas ac cv_ugf when loopmag=1 fall=1
-  meas ac cv_phase find loopphase at=cv_ugf
-  meas ac cv_dc find loopmag at=1e5
-  let cvpm = 180 + cv_phase
-  let cvdb = db(cv_dc)
-  echo "converter_pm_deg = $&cvpm"
-  echo "converter_ugf_hz = $&cv_ugf"
-  echo "converter_loop_gain_db = $&cvdb"
-  alter icvloop acmag=0
+  * converter loop of the correction, both sides broken; side 2 driven at -1 for the
+  * differential mode and at +1 for the common mode
+  set worst_pm = 360
+  foreach sign -1 1
+    if $sign < 0
+      set mode = dm
+      set side2 = 180
+    else
+      set mode = cm
+      set side2 = 0
+    end
+    alter vcvloop1 acmag=1
+    alter vcvloop2 acmag=1
+    alter vcvloop2 acphase=$side2
+    ac dec 40 1e5 2e11
+    let vdrive = v(gt1) + v(gt2) * $sign
+    let vload = v(gr1) + v(gr2) * $sign
+    set voltage_run = $curplot
+    alter vcvloop1 acmag=0
+    alter vcvloop2 acmag=0
+    alter icvloop1 acmag=1
+    alter icvloop2 acmag=1
+    alter icvloop2 acphase=$side2
+    ac dec 40 1e5 2e11
+    let idrive = (i(vcvloop1) + i(vcvloop2) * $sign) / 2
+    let tv = -{$voltage_run}.vdrive / {$voltage_run}.vload
+    let ti = idrive / (1 - idrive)
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loopmag = mag(loop)
+    let loopphase = cph(loop) * 180 / pi
+    meas ac cv_ugf when loopmag=1 fall=1
+    meas ac cv_phase find loopphase at=cv_ugf
+    meas ac cv_dc find loopmag at=1e5
+    let cvpm = 180 + cv_phase
+    let cvdb = db(cv_dc)
+    let cvshare = cv_dc / (1 + cv_dc)
+    echo "converter_{$mode}_pm_deg = $&cvpm"
+    echo "converter_{$mode}_ugf_hz = $&cv_ugf"
+    echo "converter_{$mode}_loop_gain_db = $&cvdb"
+    echo "converter_{$mode}_fraction = $&cvshare"
+    alter icvloop1 acmag=0
+    alter icvloop2 acmag=0
+    alter icvloop2 acphase=0
+    alter vcvloop2 acphase=0
+    set this_pm = $&cvpm
+    if $this_pm < $worst_pm
+      set worst_pm = $this_pm
+    end
+  end
+  echo "converter_pm_deg = $worst_pm"
 end
 .endc
 .end
