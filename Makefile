@@ -9,9 +9,11 @@ VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+UNDRAWN   := vga_bias vga_cmota vga_buf eq_in
+SUBCKTS   := $(UNDRAWN:%=build/subckt/%.spice)
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all setup netlist test signoff check bench blocks mismatch pending clean
+.PHONY: all setup netlist subckt test signoff check bench blocks mismatch pending clean
 
 all: setup netlist signoff
 
@@ -31,11 +33,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set bus_replacement_char {__}' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# ---- subcircuits of the cells not drawn -------------------------------------------
+# xschem comments out .subckt and .ends of a leaf cell; signoff/core.toml lists only the drawn
+# core, so its decks include these copies as they include the top level.
+subckt: $(SUBCKTS)
+
+build/subckt/%.spice: build/netlist/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit $* in $<"; exit 1; }
+
 # ---- tests and sign-off ------------------------------------------------------------
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist layout
+signoff: setup netlist subckt layout
 	$(SIGNOFF) run signoff/drystep.toml
 	$(SIGNOFF) run signoff/core.toml
 
@@ -59,6 +71,6 @@ mismatch: setup netlist
 	$(SIGNOFF) sim signoff/drystep.toml mm --corner typ --samples 40
 
 clean:
-	rm -rf build/netlist build/signoff build/bench build/layout build/crossings
+	rm -rf build/netlist build/subckt build/signoff build/bench build/layout build/crossings
 
 include layout/layout.mk benches/crossings/crossings.mk model/model.mk
