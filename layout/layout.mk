@@ -1,11 +1,11 @@
 # ------------------------------------------------------------
-# layout.mk  Magic layout of vga_core and its picture
+# layout.mk  Magic layout of vga_core, its picture and wiring
 # ------------------------------------------------------------
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS  := build/layout/vga_core.gds
 CORE_PNG  := doc/vga_core_layout.png
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png layout-wiring
 
 # ---- layout ------------------------------------------------------------------------
 # Magic runs in the project root, so a vga_core.mag left there would be loaded instead.
@@ -21,3 +21,9 @@ layout: build/netlist/vga_core.spice
 # ---- picture -----------------------------------------------------------------------
 layout-png: layout
 	klayout -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -rd width=1600 -r layout/vga_core_png.py
+
+# ---- wiring ------------------------------------------------------------------------
+# Reads the netlist of signoff extract signoff/core.toml vga_core; fails when it is missing,
+# older than the layout, or over a budget.
+layout-wiring:
+	python3 layout/vga_core_wiring.py build/extracted/vga_core.spice $(CORE_GDS)

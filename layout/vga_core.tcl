@@ -13,6 +13,7 @@ array set cut   {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 set budget     0.15
 set band       6.0
 set replica    4.0
+set unit       5.8    ;# npn13G2 pitch: neighbours share their substrate ring
 
 # ---- netlist ---------------------------------------------------------------------------
 proc microns {value} {
@@ -98,7 +99,17 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# Pins {net x y dir channel}: a Metal2 strap leaves (x, y) upward (1) or downward (-1)
+# Result of a script run dry: sizes without painting, pins or band straps
+proc measure {script} {
+    set keep [list $::dry $::pins [array get ::emitters] [array get ::straps]]
+    set ::dry 1
+    set result [uplevel 1 $script]
+    lassign $keep ::dry ::pins emitters straps
+    foreach a {emitters straps} { array unset ::$a; array set ::$a [set $a] }
+    return $result
+}
+
+# Pins {net x y dir}: a Metal2 strap leaves (x, y) upward (1) or downward (-1)
 set pins {}
 proc pin {net x y dir} { lappend ::pins [list $net [grid $x] [grid $y] $dir] }
 
@@ -115,13 +126,19 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
     rect [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}] [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x0 + 0.23}] [expr {$y0 + $wf - 0.07}]
     set xd [expr {$x0 + 0.8}]
     rect hv${kind}diff $xd $y0 [expr {$xd + $nf * $p + 0.3}] [expr {$y0 + $wf}]
+    # a device on a quiet net keeps Metal2 to the pin ends of its fingers, against finger coupling
+    set light [expr {$drain in $::quiet || $source in $::quiet}]
     for {set i 0} {$i <= $nf + 1} {incr i} {
-        set xs [expr {$i <= $nf ? $xd + $i * $p : $x0}]
+        set xs  [expr {$i <= $nf ? $xd + $i * $p : $x0}]
+        set n   [expr {$i > $nf ? $body : ($i % 2 ? $source : $drain)}]
+        set dir [expr {$n in $down ? -1 : 1}]
+        set ya  [expr {$y0 + 0.07}]
+        set yb  [expr {$y0 + $wf - 0.07}]
+        if {$light && $n ni $reach} { set ya [expr {$dir > 0 ? $yb - 0.6 : $ya}]; set yb [expr {$ya + 0.6}] }
         if {$i <= $nf} { rect hv${kind}dc [expr {$xs + 0.07}] [expr {$y0 + 0.07}] [expr {$xs + 0.23}] [expr {$y0 + $wf - 0.07}] }
         rect m1   [expr {$xs + 0.045}] [expr {$y0 + 0.02}] [expr {$xs + 0.255}] [expr {$y0 + $wf - 0.02}]
-        rect via1 [expr {$xs + 0.05}]  [expr {$y0 + 0.07}] [expr {$xs + 0.25}]  [expr {$y0 + $wf - 0.07}]
-        rect m2   $xs [expr {$y0 + 0.07}] [expr {$xs + 0.3}] [expr {$y0 + $wf - 0.07}]
-        set n [expr {$i > $nf ? $body : ($i % 2 ? $source : $drain)}]
+        rect via1 [expr {$xs + 0.05}] $ya [expr {$xs + 0.25}] $yb
+        rect m2   $xs $ya [expr {$xs + 0.3}] $yb
         if {$i > $nf && $n eq "VEE" && $drain ne "VEE" && $source ne "VEE"} continue
         if {$n in $reach} {
             set yb [expr {$ylimit > $y0 ? $y0 + $wf - 0.07 : $y0 + 0.07}]
@@ -129,7 +146,6 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
             lappend ::taps($n) [list [expr {$xs + 0.15}] $ylimit]
             continue
         }
-        set dir [expr {$n in $down ? -1 : 1}]
         pin $n [expr {$xs + 0.15}] [expr {$dir > 0 ? $y0 + $wf - 0.07 : $y0 + 0.07}] $dir
     }
     for {set i 0} {$i < $nf} {incr i} { set xs [expr {$xd + $i * $p}]; rect poly [expr {$xs + 0.34}] [expr {$y0 - 0.23}] [expr {$xs + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
@@ -139,7 +155,7 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
     rect pc   $xg [expr {$yb + 0.07}] [expr {$xg + 0.16}] [expr {$yb + 0.23}]
     rect m1   [expr {$xg - 0.05}] [expr {$yb + 0.04}] [expr {$xg + 0.52}] [expr {$yb + 0.26}]
     rect via1 [expr {$xg + 0.26}] [expr {$yb + 0.05}] [expr {$xg + 0.46}] [expr {$yb + 0.25}]
-    pin $gate [expr {$xg + 0.36}] [expr {$yb + 0.15}] 1
+    pin $gate [expr {$xg + 0.36}] [expr {$yb + 0.15}] [expr {$gate in $down ? -1 : 1}]
     if {$kind eq "p"} { rect nwell [expr {$x0 - 0.65}] [expr {$y0 - 0.65}] [expr {$xg + 0.8}] [expr {$y0 + $wf + 0.65}] }
     return [expr {$xg + 0.8 - $x0}]
 }
@@ -161,77 +177,51 @@ proc resistor_cell {w l} {
 }
 proc head {name} { return $::rhead([resistor_cell [device $name w] [device $name l]]) }
 
-# rppd standing at (xc, yc); each head not in skip gives a pin toward its dir, and a pin
-# that would cross the body is first jogged past the right side
-proc rppd {name xc yc dirs {skip ""}} {
+# rppd standing at (xc, yc), its first net at the top head (first 1) or the bottom one (-1).
+# Each head not in skip gives a pin toward its dir; one that would cross the body is first
+# jogged past the right side.
+proc rppd {name xc yc dirs {skip ""} {first 1}} {
     lassign [device $name nets] a b
     place [resistor_cell [device $name w] [device $name l]] $xc $yc
     set h [head $name]
     set xr [expr {$xc + [device $name w] / 2 + 0.75}]
-    foreach n [list $a $b] end {1 -1} dir $dirs {
+    set jogs 0
+    foreach n [list $a $b] end [list $first [expr {-$first}]] dir $dirs {
         if {$n in $skip || $dir == 0} continue
         set y [expr {$yc + $end * $h}]
         if {$dir == $end} { pin $n [expr {$xc - max(0, [device $name w] / 2 - 0.4)}] $y $dir; continue }
+        # two jogged pins would run over each other past the body
+        if {[incr jogs] > 1} { error "rppd $name: both heads jogged; turn it over" }
         rect m2 $xc [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
         pin $n $xr $y $dir
     }
     return [expr {[device $name w] + 2.0}]
 }
 
-# Kit cap_cmim cell, one per distinct size
-proc mim_cell {w l} {
-    set key [format "%.3f_%.3f" $w $l]
-    if {[info exists ::mcell($key)]} { return $::mcell($key) }
-    box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim tmp_mim_$key w $w l $l
-    set cell [instance list celldef tmp_mim_$key]
-    select cell tmp_mim_$key
-    delete
-    set ::mcell($key) $cell
-    return $cell
-}
-
-# MIM from (x0, y0): top plate on a TopMetal1 tab to the left, bottom plate on a Metal5 tab
-# to the right, both down to Metal2 pins that leave upward
-proc mim {name x0 y0} {
-    lassign [device $name nets] top bottom
-    set w  [device $name w]
-    set hx [expr {$w / 2 + 0.6}]
-    set xc [expr {$x0 + 2.8 + $hx}]
-    set yc [expr {$y0 + [device $name l] / 2 + 0.6}]
-    place [mim_cell $w [device $name l]] $xc $yc
-    set xt [expr {$xc - $hx - 0.8}]
-    stack 2 6 [expr {$xt - 2.0}] [expr {$yc - 1.0}] $xt [expr {$yc + 1.0}]
-    rect m6 $xt [expr {$yc - 1.0}] [expr {$xc - $w / 2 + 0.2}] [expr {$yc + 1.0}]
-    pin $top [expr {$xt - 1.0}] [expr {$yc + 0.85}] 1
-    set xb [expr {$xc + $hx}]
-    rect m5 $xb [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
-    stack 2 5 [expr {$xb + 0.5}] [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
-    pin $bottom [expr {$xb + 1.0}] [expr {$yc + 0.35}] 1
-    return [expr {$xb + 1.5 - $x0}]
-}
-proc mims {} { lmap d [dict keys $::devices] { if {[device $d model] ne "cap_cmim"} continue; set d } }
-
-# npn13G2 kit unit at (x, yc), flipped by 180 degrees if flip. Collector pin on its own side,
-# base pin on the side in base (jogged round the unit on Metal1 when it is the collector's),
-# emitter a pin (emitter "pin") or a stack to Metal5 at dx for a band strap.
-proc npn {name x yc flip base {emitter pin} {dx 0}} {
+# npn13G2 kit unit at (x, yc), flipped by 180 degrees if flip. Collector a pin on its own side
+# or a stack to Metal5 over its bar for a band strap (collector "band"), base pin on the side
+# in base (jogged round the unit on Metal1 when it is the collector's), emitter a pin on the
+# collector's side (emitter "pin") or a stack to Metal5 at dx for a band strap.
+proc npn {name x yc flip base {emitter pin} {dx 0} {collector pin}} {
     set s [expr {$flip ? -1 : 1}]
     place npn13G2 $x $yc [expr {$flip ? 180 : 0}]
     if {$name eq ""} {
         # dummy: collector, base and emitter joined on Metal2
-        rect via1 [expr {$x + 0.3}] [expr {$yc + 1.03}] [expr {$x + 0.7}] [expr {$yc + 1.23}]
-        rect via1 [expr {$x + 0.3}] [expr {$yc - 1.04}] [expr {$x + 0.7}] [expr {$yc - 1.24}]
-        rect m2   [expr {$x + 0.25}] [expr {$yc - 1.24}] [expr {$x + 0.75}] [expr {$yc + 1.23}]
+        cut $x [expr {$yc + 1.13}] 1
+        cut $x [expr {$yc - 1.14}] 1
+        rect m2 [expr {$x + 0.25}] [expr {$yc - 1.24}] [expr {$x + 0.75}] [expr {$yc + 1.23}]
         return
     }
     lassign [device $name nets] c b e
-    rect via1 [expr {$x + $s * 0.3}] [expr {$yc + $s * 1.03}] [expr {$x + $s * 0.7}] [expr {$yc + $s * 1.23}]
-    rect m2   [expr {$x + $s * 0.25}] [expr {$yc + $s * 1.03}] [expr {$x + $s * 0.75}] [expr {$yc + $s * 1.23}]
-    pin $c [expr {$x + $s * 0.5}] [expr {$yc + $s * 1.13}] $s
+    cut $x [expr {$yc + $s * 1.13}] $s
+    if {$collector eq "band"} {
+        stack 2 5 [expr {$x + $s * 0.05}] [expr {$yc + $s * 1.03}] [expr {$x + $s * 0.95}] [expr {$yc + $s * 1.93}]
+        lappend ::straps($c) [list [expr {$x + $s * 0.5}] [expr {$yc + $s * 1.48}]]
+    } else {
+        pin $c [expr {$x + $s * 0.5}] [expr {$yc + $s * 1.13}] $s
+    }
     if {$base != $s} {
-        rect via1 [expr {$x + $s * 0.3}] [expr {$yc - $s * 1.04}] [expr {$x + $s * 0.7}] [expr {$yc - $s * 1.24}]
-        rect m2   [expr {$x + $s * 0.25}] [expr {$yc - $s * 1.04}] [expr {$x + $s * 0.75}] [expr {$yc - $s * 1.24}]
+        cut $x [expr {$yc - $s * 1.14}] $s
         pin $b [expr {$x + $s * 0.5}] [expr {$yc - $s * 1.14}] [expr {-$s}]
     } else {
         rect m1   [expr {$x - $s * 1.9}] [expr {$yc - $s * 1.26}] [expr {$x - $s * 0.9}] [expr {$yc - $s * 1.02}]
@@ -241,8 +231,8 @@ proc npn {name x yc flip base {emitter pin} {dx 0}} {
         pin $b [expr {$x - $s * 1.75}] [expr {$yc + $s * 3.1}] $s
     }
     if {$emitter eq "pin"} {
-        rect m2 [expr {$x - 0.65}] $yc [expr {$x - 0.35}] [expr {$yc + $s * 0.7}]
-        pin $e [expr {$x - 0.5}] [expr {$yc + $s * 0.7}] $s
+        rect m2 [expr {$x - $s * 0.65}] $yc [expr {$x - $s * 0.35}] [expr {$yc + $s * 0.7}]
+        pin $e [expr {$x - $s * 0.5}] [expr {$yc + $s * 0.7}] $s
         return
     }
     # emitter: Metal2 to Metal3 over the emitter, up to Metal5 at dx
@@ -251,12 +241,19 @@ proc npn {name x yc flip base {emitter pin} {dx 0}} {
     rect m3   [expr {min($x, $xe) - 0.7}] [expr {$yc - 0.7}] [expr {max($x, $xe) + 0.7}] [expr {$yc + 0.7}]
     stack 3 5 [expr {$xe - 0.45}] [expr {$yc - 0.6}] [expr {$xe + 0.45}] [expr {$yc + 0.6}]
     lappend ::emitters($e) [list $xe $yc]
+    lappend ::straps($e) [list $xe $yc]
+}
+# Via and Metal2 pad on a collector or base bar centred at y, on the side s of the unit's axis
+proc cut {x y s} {
+    rect via1 [expr {$x + $s * 0.3}] [expr {$y - 0.1}] [expr {$x + $s * 0.7}] [expr {$y + 0.1}]
+    rect m2   [expr {$x + $s * 0.25}] [expr {$y - 0.1}] [expr {$x + $s * 0.75}] [expr {$y + 0.1}]
 }
 
 # ---- channels --------------------------------------------------------------------------
 # A channel holds Metal3 tracks that span only their own pins and trunk; nets that reach
 # several channels join on one Metal4 trunk near the middle of their pins.
 set power {VCC VEE VTOP VGON}
+set quiet {CP CN Y1 Y2}    ;# collector and loop nodes, kept a track clear of other nets
 proc wide {net} { return [expr {$net in $::power ? 0.6 : 0.3}] }
 
 # Give the pins gathered since mark to the channel below (-1) or above (1)
@@ -267,6 +264,12 @@ proc hand {mark below above} {
         lappend ::chanpins($c) $p
     }
     set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
+}
+proc handed {below above script} {
+    set mark [llength $::pins]
+    set result [uplevel 1 $script]
+    hand $mark $below $above
+    return $result
 }
 
 # Start a channel at y; its height comes from the dry pass, with one spare track
@@ -283,10 +286,22 @@ proc partner {n} {
     return ""
 }
 
+# A clear track is kept between partners, and between a quiet net and any other, where they
+# run side by side
+proc clear {rows r n a b} {
+    foreach k [list [expr {$r - 1}] [expr {$r + 1}]] {
+        if {$k < 0 || $k >= [llength $rows]} continue
+        foreach seg [lindex $rows $k] {
+            lassign $seg sa sb sw m
+            if {$a < $sb && $b > $sa && ($m eq [partner $n] || $n in $::quiet || $m in $::quiet)} { return 0 }
+        }
+    }
+    return 1
+}
+
 # Tracks of a channel packed left to right: {net {y x1 x2}}, and the height used.
 # A strap coming down from the row above must not meet one going up from the row below,
-# so a net with a down pin over another net's up pin takes a higher track; partners never
-# take neighbouring tracks where they run side by side.
+# so a net with a down pin over another net's up pin takes a higher track.
 proc pack {c {trunks ""}} {
     set spans {}
     foreach p $::chanpins($c) {
@@ -328,24 +343,13 @@ proc pack {c {trunks ""}} {
         lassign [dict get $spans $n] a b
         set r 0
         foreach m [dict get $below $n] { set r [expr {max($r, [lindex [dict get $tracks $m] 0] + 1)}] }
-        set mate [partner $n]
         for {} {$r < [llength $rows]} {incr r} {
-            set free 1
+            set free [clear $rows $r $n $a $b]
             foreach seg [lindex $rows $r] { lassign $seg sa sb sw; if {$a < $sb + 1.2 && $b > $sa - 1.2 || ($sw != [wide $n])} { set free 0 } }
-            foreach k [list [expr {$r - 1}] [expr {$r + 1}]] {
-                if {$k < 0 || $k >= [llength $rows]} continue
-                foreach seg [lindex $rows $k] { lassign $seg sa sb sw sn; if {$sn eq $mate && $a < $sb && $b > $sa} { set free 0 } }
-            }
             if {$free} break
         }
-        if {$r >= [llength $rows]} {
-            # a new track, one clear of the partner if that lies right under it
-            set r [llength $rows]
-            if {$r > 0} {
-                foreach seg [lindex $rows end] { lassign $seg sa sb sw sn; if {$sn eq $mate && $a < $sb && $b > $sa} { lappend rows {}; incr r } }
-            }
-            lappend rows {}
-        }
+        while {![clear $rows $r $n $a $b]} { incr r }
+        while {[llength $rows] <= $r} { lappend rows {} }
         lset rows $r [concat [lindex $rows $r] [list [list $a $b [wide $n] $n]]]
         dict set tracks $n [list $r $a $b]
     }
@@ -358,31 +362,61 @@ proc pack {c {trunks ""}} {
 }
 
 # ---- building blocks -------------------------------------------------------------------
-# A row of MOS and rppd from x, bottom at y; pins of nets in down leave downward
-proc row {names x y {down ""}} {
-    foreach name $names {
-        if {[device $name model] eq "rppd"} {
-            set w [device $name w]
-            set dirs [lmap n [lrange [device $name nets] 0 1] { expr {$n in $down ? -1 : 1} }]
-            set x [expr {$x + [rppd $name [expr {$x + $w / 2 + 0.3}] [expr {$y + [head $name] + 0.4}] $dirs] + 1.2}]
-        } elseif {[device $name model] eq "cap_cmim"} {
-            set x [expr {$x + [mim $name $x $y] + 1.6}]
-        } else {
-            set x [expr {$x + [mos $name $x $y $down] + 1.6}]
+# A row from x over y of items: an npn unit {name flip base ?emitter dx collector?} ("" a
+# dummy), an rppd {name ?first?} standing up, or a MOS {name}; pins of nets in down leave
+# downward. Returns the x after the last.
+proc kind {name} {
+    if {$name eq ""} { return npn }
+    switch [device $name model] { npn13G2 { return npn } rppd { return rppd } default { return mos } }
+}
+proc row {items x y {down ""}} {
+    set last ""
+    foreach item $items {
+        lassign $item name flip base emitter dx collector
+        set kind [kind $name]
+        # an npn unit's substrate ring reaches 0.45 um beyond its pitch
+        if {$last eq "npn" && $kind ne "npn"} { set x [expr {$x + ($kind eq "rppd" ? 0.7 : 1.6)}] }
+        set last $kind
+        switch $kind {
+            npn {
+                set flip [expr {$flip ne "" && $flip}]
+                npn $name [expr {$x + $::unit / 2}] [expr {$y + ($flip ? 3.8 : 3.4)}] $flip $base \
+                    {*}[expr {$emitter eq "" ? "pin" : [list $emitter $dx {*}$collector]}]
+                set x [expr {$x + $::unit}]
+            }
+            rppd {
+                set dirs [lmap n [lrange [device $name nets] 0 1] { expr {$n in $down ? -1 : 1} }]
+                set xc [expr {$x + [device $name w] / 2 + 0.3}]
+                set x [expr {$x + [rppd $name $xc [expr {$y + [head $name] + 1.1}] $dirs "" [expr {$flip eq "" ? 1 : $flip}]] + 1.2}]
+            }
+            mos { set x [expr {$x + [mos $name $x [expr {$y + 0.7}] $down] + 1.6}] }
         }
     }
     return $x
 }
-proc row_height {names} {
-    set h 0
-    foreach name $names {
-        switch [device $name model] {
-            rppd     { set h [expr {max($h, 2 * [head $name] + 1.0)}] }
-            cap_cmim { set h [expr {max($h, [device $name l] + 1.6)}] }
-            default  { set h [expr {max($h, [mos_height $name])}] }
+# the kit npn13G2 cell is 7.11 um high either way up
+proc row_height {items} {
+    tcl::mathfunc::max 0 {*}[lmap item $items {
+        set name [lindex $item 0]
+        switch [kind $name] {
+            npn  { expr {7.2} }
+            rppd { expr {2 * [head $name] + 1.7} }
+            mos  { expr {[mos_height $name] + 0.7} }
         }
-    }
-    return $h
+    }]
+}
+
+# npn items of a group, one a unit
+proc npns {names flip base {emitter pin} {dx 0} {collector pin}} { lmap n $names { list $n $flip $base $emitter $dx $collector } }
+proc sided {pattern s} { lmap n [members $pattern] { if {[side $n] != $s} continue; set n } }
+proc on {names index value} { lmap n $names { if {[net $n $index] ne $value} continue; set n } }
+
+# Row of side 1 left of the axis and side 2 mirrored right of it; returns the half width
+proc halves {items axis y down {gap 0.8}} {
+    set half [measure { row [lindex $items 0] 0 0 $down }]
+    row [lindex $items 0] [expr {$axis - $gap - $half}] $y $down
+    row [lreverse [lindex $items 1]] [expr {$axis + $gap}] $y $down
+    return [expr {$half + $gap}]
 }
 
 # Bands of upper metal: Metal5 and TopMetal1, TopMetal2 too where units reach it from afar
@@ -418,27 +452,28 @@ proc plate {bus name xc w y} {
     set run 0
     # the head's own cuts keep the plate's 0.5 um away
     if {$y > $b2} {
-        rect m1 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}]
-        rect m2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}]
-        stack 1 2 $x1 [expr {$b2 - 0.5}] $x2 [expr {$y - 0.5}]
         set run [expr {$y - $b2}]
+        sheet $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}] [expr {$y - 0.5}]
     } elseif {$y < $b1} {
-        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
-        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$b1 + 0.5}]
-        stack 1 2 $x1 [expr {$y + 0.5}] $x2 [expr {$b1 + 0.5}]
         set run [expr {$b1 - $y}]
+        sheet $x1 [expr {$b1 + 0.5}] $x2 [expr {$y - 0.2}] [expr {$y + 0.5}]
     } elseif {$y - $b1 < $b2 - $y} {
-        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
-        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.6}]
         set ya [expr {$y + 0.5}]
+        sheet $x1 [expr {$y + 0.6}] $x2 [expr {$y - 0.2}]
     } else {
-        rect m1 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
-        rect m2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
         set yb [expr {$y - 0.5}]
+        sheet $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
     }
     stack 1 5 $x1 $ya $x2 $yb
     lappend ::reach($bus) $x1 $x2
     lappend ::heads($bus) [list $name $xc [expr {$x2 - $x1}] [expr {$yb - $ya}] $run]
+}
+
+# Metal1 and Metal2 from the band edge y1 to y2, joined by cuts from y1 to cut
+proc sheet {x1 y1 x2 y2 {cut ""}} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    if {$cut ne ""} { stack 1 2 $x1 $y1 $x2 $cut }
 }
 
 # Ladder columns {Ra switch Rb} paired with the replica's by switch gate; through resistors first
@@ -465,12 +500,8 @@ proc ohms {name} {
 proc span {column} {
     lassign $column ra m rb
     set w [expr {[device $ra w] + 0.4}]
-    if {$m ne ""} {
-        set keep $::dry; set ::dry 1; set mark [llength $::pins]
-        set w [expr {max($w, [mos $m 0 0] + 0.2, [device $rb w] + 0.4)}]
-        set ::pins [lrange $::pins 0 [expr {$mark - 1}]]; set ::dry $keep
-    }
-    return $w
+    if {$m eq ""} { return $w }
+    return [expr {max($w, [measure { mos $m 0 0 }] + 0.2, [device $rb w] + 0.4)}]
 }
 
 # One ladder between the band of bus2 below and that of bus1 above, columns at xs
@@ -505,36 +536,49 @@ proc ladder {order found bus1 bus2 xs ab bm} {
     }
 }
 
-# ---- floorplan, bottom up ----------------------------------------------------------------
-# Bias and steering MOS; diodes and gate drivers; converters under EC2; the replica ladder
-# with its tails; the switch drivers; the main ladder with the tails; the pair; the loads.
-set e1  [net [lindex [members Qm] 0] 2]
-set e2  [net [lindex [members Qm] end] 2]
-set ec1 [net [lindex [members Qc] 0] 2]
-set ec2 [net [lindex [members Qc] end] 2]
-# ---- ladder tier -----------------------------------------------------------------------
-# Lower channel, switch row, upper channel and heads above the lower bus at yb, then the upper
-# bus and the ladder columns; returns the upper bus's bottom edge.
-proc tier {order found upper lower xs above below yb switches tails width layer} {
+# Ladder tier over the band of the lower bus at yb: lower channel, switch row, upper channel and
+# heads, then the upper bus and the ladder columns. Tails at xtail: those of the lower bus over
+# its band, those of the upper bus under that one's, with channels ${c}2 over and ${c}1 under
+# them. Returns the upper bus's bottom edge.
+proc tier {order found upper lower xs above below yb switches tails width layer xtail c} {
     set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
     set y [channel $below [expr {$yb + $hb + 0.4}]]
     set ::switch_y($upper) [expr {$y + 0.3}]
     set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members $switches] {mos_height $m}]]}]
     set y [channel $above $y]
     set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
-    set yt [expr {max($y + $ha + 0.4, $yb + 2 * [mos_height [lindex [members $tails] 0]] + 5.0)}]
+    set th [tcl::mathfunc::max 0 {*}[lmap m [members $tails] {mos_height $m}]]
+    set yt [expr {max($y + $ha + 0.4, $yb + 2 * $th + 5.0)}]
     set ::bands($upper) [list $yt [expr {$yt + $width}] $layer]
     ladder $order $found $upper $lower $xs $above $below
+    foreach bus [list $lower $upper] {
+        set x $xtail
+        foreach name [on [members $tails] 0 $bus] {
+            if {$bus eq $lower} {
+                set w [handed "" ${c}2 { tail $name $x [expr {$yb + 0.8}] $bus "" }]
+            } else {
+                set w [handed ${c}2 ${c}1 { tail $name $x [expr {$yt - 1.4 - [mos_height $name]}] $bus VEE }]
+            }
+            set x [expr {$x + $w + 1.6}]
+        }
+    }
+    channel ${c}2 [expr {$yb + 0.8 + $th}]
+    channel ${c}1 [expr {$yt - 1.3}]
     return $yt
 }
 
-proc on {names index value} { lmap n $names { if {[net $n $index] ne $value} continue; set n } }
+# ---- floorplan, bottom up ----------------------------------------------------------------
+# Bias MOS and feeds; diodes, followers and loop sources; converters under EC2; the replica
+# ladder with its tails; the switch drivers; the main ladder with its tails; the pair and loads.
+set e1  [net [lindex [members Qm] 0] 2]
+set e2  [net [lindex [members Qm] end] 2]
+set ec1 [net [lindex [members Qc] 0] 2]
+set ec2 [net [lindex [members Qc] end] 2]
 
 proc build {} {
-    global e1 e2 ec1 ec2 band replica
+    global e1 e2 ec1 ec2 band replica unit
     set ::pins {}
-    foreach a {chanpins emitters heads taps tapdone bands reach} { array unset ::$a }
-    set unit 6.7
+    foreach a {chanpins emitters straps heads taps tapdone bands reach} { array unset ::$a }
 
     # main and replica columns side by side, the largest conductance in the middle
     set main [columns [members Ms] $e1 $e2 [members Re]]
@@ -543,146 +587,83 @@ proc build {} {
     set ranked [lsort -real -decreasing -index 0 [lmap k $keys { list [expr {1.0 / [ohms [lindex [dict get $main $k] 0]]}] $k }]]
     set order {}
     foreach item $ranked i [lsearch -all $ranked *] { if {$i % 2} { lappend order [lindex $item 1] } else { set order [linsert $order 0 [lindex $item 1]] } }
-    set order [concat [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end] $order]
-    set through [lindex $order 0]
-    set order [lrange $order 1 end]
-    lappend order $through
-    set widths [lmap k $order { expr {max([span [dict get $main $k]], [span [dict get $copy [expr {$k in $keys ? $k : [lindex [members Rr] 0]}]]]) + 1.6} }]
+    set through [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end]
+    set order [concat [lrange $through 1 end] $order [lindex $through 0]]
+    set copy_order [lmap k $order { expr {$k in $keys ? $k : [lindex [members Rr] 0]} }]
+    set widths [lmap k $order j $copy_order { expr {max([span [dict get $main $k]], [span [dict get $copy $j]]) + 1.6} }]
     set columns [expr [join $widths +]]
-    set pair_w [expr {$unit * (([llength [members "Qm|Qs"]] + 1) / 2 + 2)}]
-    set x0 [expr {max(0, $pair_w / 2 - $columns / 2)}]
+
+    # Side 1 left of one axis and side 2 mirrored, so that each loop node Y stays on a short
+    # track of channel q: diodes, followers and loop sources flipped, follower bases and loop
+    # drains up; over them the converters, flipped, collectors down, bases and emitters up
+    set lower [lmap s {1 2} { concat [npns [list "" {*}[sided Qd $s]] 1 -1] [npns [sided Qf $s] 1 1] [sided Mp $s] }]
+    set upper [lmap s {1 2} { npns [list "" {*}[sided Qc $s]] 1 1 band 0 }]
+    set units [centroid [members "Qm|Qs"] Qs]
+    set cols [expr {[llength $units] / 2}]
+    set axis [expr {max($unit * ($cols + 2) / 2.0, 0.8 + [measure { row [lindex $lower 0] 0 0 {VCC PB} }])}]
+    # the column of largest conductance on the axis, nearest the emitter centroids
+    set best [lindex $ranked 0 1]
+    set x [expr {$axis - [tcl::mathop::+ 0 {*}[lrange $widths 0 [lsearch $order $best]-1]] - [device [lindex [dict get $main $best] 0] w] / 2 - 0.2}]
+    set x [expr {max(0, $x)}]
     set xs {}
-    set x $x0
     foreach w $widths { lappend xs $x; set x [expr {$x + $w}] }
     set xtail [expr {$x + 0.6}]
-    set copy_order [lmap k $order { expr {$k in $keys ? $k : [lindex [members Rr] 0]} }]
+    set ::width [expr {max(2 * $axis, $xtail + 30)}]
 
-    # steering and bias MOS, rppd feeds
-    set y 0
-    # each loop capacitor beside its loop source, on the side away from the other
-    lassign [members Mp] mp1 mp2
-    lassign [lmap m [list $mp1 $mp2] { lmap c [mims] { if {[net $c 0] ne [net $m 0]} continue; set c } }] cy1 cy2
-    set misc [concat [members Mpb] [members Mnb] [members Rfd] $cy1 $mp1 $mp2 $cy2 [members Mf]]
-    set mark [llength $::pins]
-    set keep $::dry; set ::dry 1
-    set x [expr {$xtail + 28 - [row $misc 0 0]}]
-    set ::dry $keep; set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
-    row $misc [expr {max(0, $x)}] 0.8
-    hand $mark "" m
-    set y [channel m [expr {0.8 + [row_height $misc]}]]
+    # bias MOS and feeds
+    set misc [concat [members Mpb] [members Mnb] [members Rfd] [members Mf]]
+    handed "" m { row $misc [expr {max(0, $xtail + 28 - [measure { row $misc 0 0 }])}] 0.1 }
+    set y [channel m [expr {0.1 + [row_height $misc]}]]
 
-    # diodes and gate drivers: collector and emitter up, base down
-    set yc [expr {$y + 3.45}]
-    set mark [llength $::pins]
-    set x [expr {$xtail - $unit * ([llength [members "Qd|Qf"]] + 2) + $unit}]
-    set x [expr {max($x, $unit / 2)}]
-    foreach name [concat [list ""] [centroid [members Qd]] [list ""] [centroid [members Qf]] [list ""]] {
-        npn $name $x $yc 0 -1
-        set x [expr {$x + $unit}]
-    }
-    hand $mark m q
-    set y [channel q [expr {$yc + 3.8}]]
-
-    # converters, flipped: collector and base down, emitters up to EC2 or on TopMetal2 to EC1
-    set yc [expr {$y + 3.8}]
-    set mark [llength $::pins]
-    set x [expr {$pair_w / 2 - $unit * ([llength [members Qc]] + 2) / 2.0 + $unit / 2}]
-    foreach name [concat [list ""] [centroid [members Qc]] [list ""]] {
-        npn $name $x $yc 1 -1 band
-        set x [expr {$x + $unit}]
-    }
-    hand $mark q ""
-    set y [band $ec2 [expr {$yc + 3.7}] [expr {$yc + 3.7 + $replica}] 6]
+    # loop rows
+    handed m q { halves $lower $axis $y {VCC PB} }
+    set y [channel q [expr {$y + 7.2}]]
+    handed q c { halves $upper $axis $y "" 0 }
+    set y [channel c [expr {$y + 7.2}]]
 
     # replica ladder and its tails
-    set yb $y
-    set yt [tier $copy_order $copy $ec1 $ec2 $xs ra rb $yb Mrs Mr $replica 7]
-    set x $xtail
-    foreach name [members Mr] {
-        set mark [llength $::pins]
-        if {[net $name 0] eq $ec2} {
-            tail $name $x [expr {$yb + 0.8}] $ec2 ""
-            hand $mark "" r2
-        } else {
-            set top [expr {$yt - 1.4 - [mos_height $name]}]
-            tail $name $x $top $ec1 VEE
-            hand $mark r2 r1
-        }
-    }
-    channel r2 [expr {$yb + 0.8 + [mos_height [lindex [members Mr] 0]]}]
-    channel r1 [expr {$yt - 1.3}]
+    set yb [band $ec2 [expr {$y + 0.3}] [expr {$y + 0.3 + $replica}] 6]
+    set yt [tier $copy_order $copy $ec1 $ec2 $xs ra rb $yb Mrs Mr $replica 7 $xtail r]
     set y [band $ec1 $yt [expr {$yt + $replica}] 7]
 
     # switch drivers under their columns: PMOS row, then NMOS row
     foreach kind {pmos nmos} c {dp dn} {
-        set mark [llength $::pins]
         set x [lindex $xs 0]
         foreach k $order xk $xs {
             if {$k ni $keys} continue
-            set x [expr {max($x, $xk)}]
-            set mo [lmap d [members Mo] { if {[net $d 0] ne $k} continue; set d }]
-            set mi [lmap d [members Mi] { if {[net $d 0] ne [net [lindex $mo 0] 1]} continue; set d }]
-            foreach name [concat $mi $mo] { if {[string match *$kind [device $name model]]} { set x [row [list $name] $x [expr {$y + 1.2}]] } }
+            set mo [on [members Mo] 0 $k]
+            set drivers [lmap d [concat [on [members Mi] 0 [net [lindex $mo 0] 1]] $mo] { if {![string match *$kind [device $d model]]} continue; set d }]
+            set x [handed "" $c { row $drivers [expr {max($x, $xk)}] [expr {$y + 0.5}] }]
         }
-        set y [expr {$y + 1.2 + [row_height [members "Mi|Mo"]]}]
-        hand $mark "" $c
-        set y [channel $c $y]
+        set y [channel $c [expr {$y + 0.5 + [row_height [members "Mi|Mo"]]}]]
     }
 
     # main ladder between E2 and E1, tails at the right
-    set yb [expr {$y + $band}]
-    set ::bands($e2) [list $y $yb 7]
-    set yt [tier $order $main $e1 $e2 $xs la lb $yb Ms Mt $band 6]
-    foreach s {2 1} {
-        set x $xtail
-        foreach name [on [members Mt] 0 [expr {$s == 1 ? $e1 : $e2}]] {
-            set mark [llength $::pins]
-            if {$s == 2} {
-                set x [expr {$x + [tail $name $x [expr {$yb + 0.8}] $e2 ""] + 1.6}]
-                hand $mark "" t2
-            } else {
-                set x [expr {$x + [tail $name $x [expr {$yt - 1.4 - [mos_height $name]}] $e1 VEE] + 1.6}]
-                hand $mark t2 t1
-            }
-        }
-    }
-    channel t2 [expr {$yb + 0.8 + [mos_height [lindex [members Mt] 0]]}]
-    channel t1 [expr {$yt - 1.3}]
+    set yb [band $e2 $y [expr {$y + $band}] 7]
+    set yt [tier $order $main $e1 $e2 $xs la lb $yb Ms Mt $band 6 $xtail t]
     set y [expr {$yt + $band}]
 
-    # pair: two common-centroid rows, sense units in the middle, a dummy at each end
-    set units [centroid [members "Qm|Qs"] Qs]
-    set cols [expr {[llength $units] / 2}]
-    set y [channel lo $y]
-    set y1 [expr {$y + 3.8}]
-    set y0 [expr {$y1 + 3.4}]
-    set y [channel mid $y0]
-    set y0 [expr {$y + 3.4}]
-    set mark [llength $::pins]
+    # Pair: two common-centroid rows whose collectors face one channel, sense units in the
+    # middle, a dummy at each end; the loads at the right end face the same channel.
+    # Row 0 takes A B B A from the order, row 1 the opposite side in the same column.
+    set rows {{} {}}
     for {set c -1} {$c <= $cols} {incr c} {
-        set x [expr {$unit / 2 + $unit * ($c + 1)}]
-        # row 0 takes A B B A from the order, row 1 the opposite side in the same column
         set a [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c}]] : ""}]
         set b [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c + 1}]] : ""}]
         if {$a ne "" && [side $a] != [expr {(($c + 1) / 2) % 2 ? 2 : 1}]} { lassign [list $b $a] a b }
-        set start [llength $::pins]
-        npn $a $x $y0 0 -1 band 1.2
-        hand $start mid hi
-        set start [llength $::pins]
-        npn $b $x $y1 1 1 band -1.2
-        hand $start lo mid
+        lset rows 0 end+1 $a
+        lset rows 1 end+1 $b
     }
-    set ::pins [lrange $::pins 0 [expr {$mark - 1}]]
-    set y [channel hi [expr {$y0 + 3.8}]]
-
-    # loads over the collectors, pins down
-    set mark [llength $::pins]
-    set loads [centroid [members Rc]]
-    set w [expr [join [lmap r $loads { expr {[device $r w] + 3.2} }] +]]
-    row $loads [expr {$pair_w / 2 - $w / 2}] $y [lsort -unique [concat {*}[lmap r $loads { device $r nets }]]]
-    hand $mark hi ""
-    set ::top [expr {$y + [row_height $loads]}]
-    set ::width [expr {max($pair_w, $xtail + 30)}]
+    lassign [centroid [members Rc]] upper lower
+    set x [expr {$axis - $unit * ($cols + 2) / 2.0}]
+    # The base channel keeps 1 um off the E1 band, against coupling into the bases. Row 0's
+    # emitter straps pass row 1 beside its stacks: dx -1.2 and 0.6 keep TopMetal2 2 um apart.
+    set y [channel lo [expr {$y + 1.0}]]
+    handed lo mid { row [concat [npns [lindex $rows 1] 0 -1 band 0.6] [list [list $lower -1]]] $x $y [net $lower 0] }
+    set y [channel mid [expr {$y + 7.2}]]
+    set right [handed mid hi { row [concat [npns [lindex $rows 0] 1 1 band -1.2] [list $upper]] $x $y [net $upper 1] }]
+    channel hi [expr {$y + 7.2}]
+    set ::width [expr {max($::width, $right)}]
 }
 
 # ---- routing ---------------------------------------------------------------------------
@@ -783,14 +764,16 @@ proc route {} {
     }
 }
 
-# Bands across the block, and the emitter straps: Metal5 to a near band, TopMetal2 to a far one
+# Bands across the block, and the straps of the emitters and collectors on them: Metal5 to a
+# near band, TopMetal2 to a far one
 proc bands {} {
     foreach bus [array names ::bands] {
         lassign $::bands($bus) y1 y2 top
-        set xs [concat $::reach($bus) [lmap e [expr {[info exists ::emitters($bus)] ? $::emitters($bus) : {}}] { lindex $e 0 }]]
+        set straps [expr {[info exists ::straps($bus)] ? $::straps($bus) : {}}]
+        set xs [concat $::reach($bus) [lmap e $straps { lindex $e 0 }]]
         set ::bandx($bus) [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
         paint_stack 5 $top $::bandx($bus) $y1 [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] $y2
-        foreach e [expr {[info exists ::emitters($bus)] ? $::emitters($bus) : {}}] {
+        foreach e $straps {
             lassign $e x y
             set to [expr {$y < $y1 ? $y1 + 0.5 : $y2 - 0.5}]
             if {$top == 6} {
@@ -818,44 +801,35 @@ foreach pass {1 0} {
 bands
 
 # ---- ports -------------------------------------------------------------------------------
+# A port on its trunk, else at its last pin's track: a collector's next to its load
+proc tag {net x y layer} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c $layer
+}
 proc spot {net} {
     set c [lindex [dict keys $::track($net)] 0]
-    set x [lindex [lsort -real [lmap p $::chanpins($c) { if {[lindex $p 0] ne $net} continue; lindex $p 1 }]] 0]
+    set x [lindex [lsort -real [lmap p $::chanpins($c) { if {[lindex $p 0] ne $net} continue; lindex $p 1 }]] end]
     return [list $x [dict get $::track($net) $c]]
 }
 set index 0
 foreach net $ports {
     if {[info exists trunk($net)]} {
-        lassign $trunk($net) x y
-        set layer m4
+        tag $net {*}$trunk($net) m4
     } elseif {[info exists track($net)]} {
-        lassign [spot $net] x y
-        set layer m3
+        tag $net {*}[spot $net] m3
     } else { error "port $net is not drawn" }
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $net c $layer
     port make [incr index]
 }
-foreach net [array names track] {
-    if {$net in $ports} continue
-    lassign [spot $net] x y
-    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $net c m3
-}
-foreach bus [array names bands] {
-    set x [grid [expr {$bandx($bus) + 0.2}]]
-    box values ${x}um [grid [expr {[lindex $bands($bus) 0] + 0.2}]]um ${x}um [grid [expr {[lindex $bands($bus) 0] + 0.2}]]um
-    label $bus c m5
-}
+foreach net [array names track] { if {$net ni $ports} { tag $net {*}[spot $net] m3 } }
+foreach bus [array names bands] { tag $bus [expr {$bandx($bus) + 0.3}] [expr {[lindex $bands($bus) 0] + 0.3}] m5 }
 
 # ---- degeneration straps -----------------------------------------------------------------
 # Band metal from the emitter centroid to each head, the head's Metal1 and Metal2 run to the
 # band, and the four cut arrays of its plate up to Metal5.
 proc parallel {levels} { set g 0; foreach i $levels { set g [expr {$g + 1.0 / $::sheet(m$i)}] }; return [expr {1.0 / $g}] }
 proc cuts {w h} { return [expr {max(1, floor(($w + 0.19) / 0.48) * floor(($h + 0.19) / 0.48))}] }
-set main_g 0; set copy_g 0
-foreach name [members Re] { set main_g [expr {$main_g + 1.0 / [ohms $name]}] }
-foreach name [members Rr] { set copy_g [expr {$copy_g + 1.0 / [ohms $name]}] }
+set main_g [tcl::mathop::+ 0 {*}[lmap name [members Re] { expr {1.0 / [ohms $name]} }]]
+set copy_g [tcl::mathop::+ 0 {*}[lmap name [members Rr] { expr {1.0 / [ohms $name]} }]]
 set ratio [expr {$copy_g > 0 ? $main_g / $copy_g : 1.0}]
 set over 0
 foreach bus [list $e1 $e2 $ec1 $ec2] limit [list $budget $budget [expr {$budget * $ratio}] [expr {$budget * $ratio}]] {
