@@ -32,70 +32,70 @@ C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Qm1[11:0] model=npn13G2 spiceprefix=X 
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qs1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 700 -180 0 0 {name=Qd1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[2:0] l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.922e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=4.995e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.82u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=4.995e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=3.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=15.16u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=3.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=2.911e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=19.55u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=2.911e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.136e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=25.85u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.136e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.544e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=34.27u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.544e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.058e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=46.8u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.058e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.676e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=65.62u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.676e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.616e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.227e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.227e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.099e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.099e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.172e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18.08u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.172e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.420e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=23.12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.420e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.820e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.76u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.820e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.351e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=38.35u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.351e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.972e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=50.02u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.972e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3140 0 0 1 {name=Qm2[11:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 3120 -200 0 0 {name=Rc2 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 560 0 1 {name=Mt2[2:0] l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=Mpb l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 560 0 1 {name=Mt2[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=Mpb l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1660 0 0 {name=Mnb l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1100 1500 0 0 {name=Qc1[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1300 0 0 {name=Mp1 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1300 0 0 {name=Mp1 l=0.45u w=132u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 1 {name=Qf1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2060 0 0 {name=Mr1 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=0.5e-6 l=0.942e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=0.5e-6 l=0.617e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=5.12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=0.5e-6 l=0.617e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=1e-6 l=1.114e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=6.57u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=1e-6 l=1.114e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=4e-6 l=4.026e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=8.47u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=4e-6 l=4.026e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=8e-6 l=6.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=8e-6 l=6.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=8e-6 l=4.632e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=14.85u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=8e-6 l=4.632e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=8e-6 l=3.319e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=20.28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=8e-6 l=3.319e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=8e-6 l=2.289e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=28.44u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=8e-6 l=2.289e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1100 2060 0 0 {name=Qr1[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.172e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.258e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=67.93u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.258e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.918e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=85.46u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.918e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.818e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=108.45u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.818e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.925e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=138.73u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.925e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.212e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=178.56u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.212e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.655e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=230.13u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.655e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.206e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=300.15u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.206e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=132u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 3460 1250 0 0 {name=Rfd2 w=2e-6 l=2.062e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3480 1800 0 1 {name=Mf2 l=1u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3240 2060 0 1 {name=Mr2 l=0.45u w=20u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3460 1250 0 0 {name=Rfd2 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 1800 0 1 {name=Mf2 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 3240 2060 0 1 {name=Qr2[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2800 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=Mo1p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 640 0 0 0 {name=l4 lab=INP}
 C {lab_pin.sym} 780 -90 0 1 {name=l5 lab=S1}
 C {lab_pin.sym} 720 -180 0 1 {name=l6 lab=VEE}
 C {lab_pin.sym} 420 100 0 0 {name=l7 lab=E1}
-C {lab_pin.sym} 340 560 0 0 {name=l8 lab=GT1}
+C {lab_pin.sym} 340 560 0 0 {name=l8 lab=NT}
 C {lab_pin.sym} 420 560 0 1 {name=l9 lab=VEE}
 C {lab_pin.sym} 1220 210 0 0 {name=l10 lab=LA1}
 C {lab_pin.sym} 1150 260 0 0 {name=l11 lab=SW1}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2820 -180 0 0 {name=l43 lab=VEE}
 C {lab_pin.sym} 2760 -90 0 0 {name=l44 lab=S2}
 C {lab_pin.sym} 3000 -320 0 0 {name=l45 lab=VTOP}
 C {lab_pin.sym} 3300 -40 0 0 {name=l46 lab=CN}
-C {lab_pin.sym} 3200 560 0 1 {name=l47 lab=GT2}
+C {lab_pin.sym} 3200 560 0 1 {name=l47 lab=NT}
 C {lab_pin.sym} 3120 560 0 0 {name=l48 lab=VEE}
 C {lab_pin.sym} 160 1100 0 0 {name=l49 lab=VCC}
 C {lab_pin.sym} 160 2180 0 0 {name=l50 lab=VEE}
@@ -436,7 +436,6 @@ N 880 1830 880 2180 {}
 N 1120 1530 1120 1600 {}
 N 1120 1600 1120 2030 {}
 N 1080 2060 1000 2060 {}
-N 1120 2090 1120 2180 {}
 N 1120 1600 1400 1600 {}
 N 1400 1600 1400 1735 {}
 N 1400 1795 1400 1930 {}
@@ -522,7 +521,6 @@ N 3220 1530 3220 1600 {}
 N 3220 1600 3220 1930 {}
 N 3220 1930 3220 2030 {}
 N 3260 2060 3340 2060 {}
-N 3220 2090 3220 2180 {}
 N 2940 1930 3220 1930 {}
 N 160 2600 420 2600 {}
 N 420 2600 920 2600 {}
@@ -717,3 +715,101 @@ T {replica switches at 1.3 x their scaled width (85 % correction)} 1635 1970 0 0
 T {---- switch drivers: ladder switch gates at VGON or VEE ----} 160 2500 0 0 0.35 0.35 {}
 T {input inverters, minimum size} 260 3240 0 0 0.2 0.2 {}
 T {output inverters on VGON: the switch gate is VGON when on} 760 3240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 2090 0 1 {name=l156 lab=RE1}
+C {lab_pin.sym} 3220 2090 0 0 {name=l157 lab=RE2}
+C {sg13g2_pr/npn13G2.sym} 400 3950 0 0 {name=Qx1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 3920 0 1 {name=l158 lab=E1}
+C {lab_pin.sym} 380 3950 0 0 {name=l159 lab=GT1}
+C {lab_pin.sym} 420 3950 0 1 {name=l160 lab=VEE}
+N 420 3980 420 4020 {lab=XE1}
+C {sg13g2_pr/rppd.sym} 420 4050 0 0 {name=Rx1 w=8e-6 l=1.025e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 4080 0 1 {name=l161 lab=VEE}
+N 420 4020 520 4020 {lab=XE1}
+C {sg13g2_pr/cap_cmim.sym} 520 4050 0 0 {name=Cx1 model=cap_cmim w=50.46e-6 l=50.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4140 0 0 {name=Mx1 l=0.45u w=500u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4140 0 0 {name=l162 lab=G1}
+C {lab_pin.sym} 520 4140 0 1 {name=l163 lab=VEE}
+C {lab_pin.sym} 520 4170 0 1 {name=l164 lab=VEE}
+C {lab_pin.sym} 700 3920 0 1 {name=l165 lab=RE1}
+C {sg13g2_pr/rppd.sym} 700 3950 0 0 {name=Ry1 w=8e-6 l=2.322e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 3980 0 1 {name=l166 lab=VEE}
+C {lab_pin.sym} 820 3920 0 1 {name=l167 lab=RE1}
+C {sg13g2_pr/cap_cmim.sym} 820 3950 0 0 {name=Cy1 model=cap_cmim w=35.68e-6 l=35.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 4040 0 0 {name=My1 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 4040 0 0 {name=l168 lab=G1}
+C {lab_pin.sym} 820 4040 0 1 {name=l169 lab=VEE}
+C {lab_pin.sym} 820 4070 0 1 {name=l170 lab=VEE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3950 0 0 {name=Mk1 l=1u w=111.11u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3920 0 1 {name=l171 lab=EC1}
+C {lab_pin.sym} 980 3950 0 0 {name=l172 lab=NT}
+C {lab_pin.sym} 1020 3950 0 1 {name=l173 lab=VEE}
+C {lab_pin.sym} 1020 3980 0 1 {name=l174 lab=VEE}
+C {lab_pin.sym} 1200 3920 0 1 {name=l175 lab=Y1}
+C {sg13g2_pr/rppd.sym} 1200 3950 0 0 {name=Rz1 w=8e-6 l=1.284e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 4010 0 0 {name=Cz1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 4100 0 0 {name=Mz1 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 4100 0 0 {name=l176 lab=GB2}
+C {lab_pin.sym} 1200 4100 0 1 {name=l177 lab=VEE}
+C {lab_pin.sym} 1200 4130 0 1 {name=l178 lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 2200 3950 0 0 {name=Qx2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2220 3920 0 1 {name=l179 lab=E2}
+C {lab_pin.sym} 2180 3950 0 0 {name=l180 lab=GT2}
+C {lab_pin.sym} 2220 3950 0 1 {name=l181 lab=VEE}
+N 2220 3980 2220 4020 {lab=XE2}
+C {sg13g2_pr/rppd.sym} 2220 4050 0 0 {name=Rx2 w=8e-6 l=1.025e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2220 4080 0 1 {name=l182 lab=VEE}
+N 2220 4020 2320 4020 {lab=XE2}
+C {sg13g2_pr/cap_cmim.sym} 2320 4050 0 0 {name=Cx2 model=cap_cmim w=50.46e-6 l=50.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 4140 0 0 {name=Mx2 l=0.45u w=500u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 4140 0 0 {name=l183 lab=G1}
+C {lab_pin.sym} 2320 4140 0 1 {name=l184 lab=VEE}
+C {lab_pin.sym} 2320 4170 0 1 {name=l185 lab=VEE}
+C {lab_pin.sym} 2500 3920 0 1 {name=l186 lab=RE2}
+C {sg13g2_pr/rppd.sym} 2500 3950 0 0 {name=Ry2 w=8e-6 l=2.322e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 3980 0 1 {name=l187 lab=VEE}
+C {lab_pin.sym} 2620 3920 0 1 {name=l188 lab=RE2}
+C {sg13g2_pr/cap_cmim.sym} 2620 3950 0 0 {name=Cy2 model=cap_cmim w=35.68e-6 l=35.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 4040 0 0 {name=My2 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 4040 0 0 {name=l189 lab=G1}
+C {lab_pin.sym} 2620 4040 0 1 {name=l190 lab=VEE}
+C {lab_pin.sym} 2620 4070 0 1 {name=l191 lab=VEE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 3950 0 0 {name=Mk2 l=1u w=111.11u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 3920 0 1 {name=l192 lab=EC2}
+C {lab_pin.sym} 2780 3950 0 0 {name=l193 lab=NT}
+C {lab_pin.sym} 2820 3950 0 1 {name=l194 lab=VEE}
+C {lab_pin.sym} 2820 3980 0 1 {name=l195 lab=VEE}
+C {lab_pin.sym} 3000 3920 0 1 {name=l196 lab=Y2}
+C {sg13g2_pr/rppd.sym} 3000 3950 0 0 {name=Rz2 w=8e-6 l=1.284e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3000 4010 0 0 {name=Cz2 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 4100 0 0 {name=Mz2 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 4100 0 0 {name=l197 lab=GB2}
+C {lab_pin.sym} 3000 4100 0 1 {name=l198 lab=VEE}
+C {lab_pin.sym} 3000 4130 0 1 {name=l199 lab=VEE}
+N 520 4080 520 4110 {lab=XB1}
+N 820 3980 820 4010 {lab=BY1}
+C {lab_pin.sym} 1200 3980 0 1 {name=l200 lab=YZ1}
+C {lab_pin.sym} 420 4020 0 0 {name=l201 lab=XE1}
+C {lab_pin.sym} 520 4080 0 1 {name=l202 lab=XB1}
+C {lab_pin.sym} 820 3980 0 1 {name=l203 lab=BY1}
+C {lab_pin.sym} 1200 4040 0 1 {name=l204 lab=ZB1}
+N 1200 4040 1200 4070 {lab=ZB1}
+N 2320 4080 2320 4110 {lab=XB2}
+N 2620 3980 2620 4010 {lab=BY2}
+C {lab_pin.sym} 3000 3980 0 1 {name=l205 lab=YZ2}
+C {lab_pin.sym} 2220 4020 0 0 {name=l206 lab=XE2}
+C {lab_pin.sym} 2320 4080 0 1 {name=l207 lab=XB2}
+C {lab_pin.sym} 2620 3980 0 1 {name=l208 lab=BY2}
+C {lab_pin.sym} 3000 4040 0 1 {name=l209 lab=ZB2}
+N 3000 4040 3000 4070 {lab=ZB2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 3950 0 0 {name=Mtp l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 3950 0 0 {name=l210 lab=PB}
+C {lab_pin.sym} 3320 3920 0 1 {name=l211 lab=VCC}
+C {lab_pin.sym} 3320 3950 0 1 {name=l212 lab=VCC}
+N 3320 3980 3320 4030 {lab=NT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 4060 0 0 {name=Mtb l=0.5u w=5.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 4060 0 1 {name=l213 lab=VEE}
+C {lab_pin.sym} 3320 4090 0 1 {name=l214 lab=VEE}
+C {lab_pin.sym} 3280 4060 0 0 {name=l215 lab=NT}
+C {lab_pin.sym} 3320 4030 0 1 {name=l216 lab=NT}
+T {correction fingers, replica emitters, EC sinks, Y compensation} 400 3820 0 0 0.4 0.4 {}
+T {static tail gate} 3240 3820 0 0 0.4 0.4 {}
