@@ -13,7 +13,7 @@ import numpy as np
 from measure.common import MeasureError, format_figures, read_table
 from measure.gain import response
 from measure.linearity import linearity
-from model.fit import FitError, band_error_db, cubic, pole_pair, tone_amplitude
+from model.fit import FitError, band_error_db, cubic, tone_amplitude, zero_pole_pair
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "vga.va"
@@ -126,11 +126,12 @@ def fit(runs: dict) -> dict:
         divider = input_ohm / (input_ohm + SOURCE_OHM)
         measured = response(frequency, source_gain, f"transistor code {code}")
         gain = measured_gain(measured) / divider
-        natural_hz, quality = pole_pair(frequency, source_gain / divider, gain, band_edge(measured))
+        natural_hz, quality, zero_hz = zero_pole_pair(frequency, source_gain / divider, gain,
+                                                      band_edge(measured))
 
         _, pins, _, output = runs[code]["dc"].T
         _, k3, zero = cubic(pins, output)
-        parameters[code] = {"gain": gain, "fn": natural_hz, "q": quality, "k3": k3, "vos": -zero,
+        parameters[code] = {"gain": gain, "fn": natural_hz, "q": quality, "fz": zero_hz, "k3": k3, "vos": -zero,
                             "rin": input_ohm}
     return parameters
 
@@ -142,7 +143,7 @@ def model_cards(parameters: dict, vicm: float) -> str:
         lines.append(f".model vga_code{code} vga code={code} vocm={parameters['vocm']:.8g}")
         for other in CODES:
             p = parameters[other]
-            lines.append(f"+ gain{other}={p['gain']:.8g} fn{other}={p['fn']:.8g} q{other}={p['q']:.8g} "
+            lines.append(f"+ gain{other}={p['gain']:.8g} fn{other}={p['fn']:.8g} q{other}={p['q']:.8g} fz{other}={p['fz']:.8g} "
                          f"k3_{other}={p['k3']:.8g} vos{other}={p['vos']:.8g} rin{other}={p['rin']:.8g}")
     return "\n".join(lines) + "\n"
 
@@ -198,7 +199,7 @@ def compare(transistor: dict, model: dict, parameters: dict) -> list[tuple[str, 
     for code in CODES:
         p = parameters[code]
         figures += [(f"gain_db_{code}", 20 * np.log10(p["gain"])), (f"fn_ghz_{code}", p["fn"] / 1e9),
-                    (f"q_{code}", p["q"]), (f"k3_{code}", p["k3"]), (f"vos_uv_{code}", p["vos"] * 1e6),
+                    (f"q_{code}", p["q"]), (f"fz_ghz_{code}", p["fz"] / 1e9), (f"k3_{code}", p["k3"]), (f"vos_uv_{code}", p["vos"] * 1e6),
                     (f"rin_kohm_{code}", p["rin"] / 1e3)]
     figures.append(("vocm_v", parameters["vocm"]))
 
@@ -219,7 +220,7 @@ def compare(transistor: dict, model: dict, parameters: dict) -> list[tuple[str, 
 def comparison_table(transistor: dict, model: dict, parameters: dict) -> str:
     """Code by code: gains at 100 MHz and 1 GHz, band error and the fitted parameters."""
     lines = [f"{'code':>4} {'gain_db':>8} {'model_db':>8} {'tone_db':>8} {'model_db':>8} {'band_err':>8} "
-             f"{'fn_ghz':>7} {'q':>6} {'k3_v2':>8} {'rin_kohm':>8}"]
+             f"{'fn_ghz':>7} {'q':>6} {'fz_ghz':>8} {'k3_v2':>8} {'rin_kohm':>8}"]
     for code in CODES:
         frequency, source_gain, _ = transistor[code]["ac"].T
         _, model_gain = model[code]["ac"].T
@@ -229,7 +230,7 @@ def comparison_table(transistor: dict, model: dict, parameters: dict) -> str:
         p = parameters[code]
         lines.append(f"{code:>4} {measured['gain_db']:8.3f} {modelled['gain_db']:8.3f} "
                      f"{tone_gain_db(transistor[code]['tran']):8.3f} {tone_gain_db(model[code]['tran']):8.3f} "
-                     f"{error:8.3f} {p['fn'] / 1e9:7.2f} {p['q']:6.3f} {p['k3']:8.4f} {p['rin'] / 1e3:8.2f}")
+                     f"{error:8.3f} {p['fn'] / 1e9:7.2f} {p['q']:6.3f} {p['fz'] / 1e9:8.1f} {p['k3']:8.4f} {p['rin'] / 1e3:8.2f}")
     return "\n".join(lines) + "\n"
 
 

@@ -73,6 +73,48 @@ def pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float, upper_h
     return float(np.exp(best.x[0])), float(np.exp(best.x[1]))
 
 
+# ---- pole pair with a zero ----------------------------------------------------------------
+NO_ZERO = 1e3   # a zero this many times the band edge, or more, is no zero in the band
+
+
+def zero_pole_pair_response(frequency: np.ndarray, gain: float, natural_hz: float, quality: float,
+                            zero_hz: float) -> np.ndarray:
+    """Magnitude of gain (1 + j f / fz) / (1 - (f/fn)^2 + j f / (fn q))."""
+    return pole_pair_response(frequency, gain, natural_hz, quality) * np.abs(1 + 1j * np.asarray(frequency) / zero_hz)
+
+
+def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float,
+                   upper_hz: float) -> tuple[float, float, float]:
+    """Natural frequency, quality factor and left-half-plane zero (Hz) under a known gain.
+
+    The correction's loop gain rises with frequency above the emitter bypass, so the amplifier's
+    response can lift below its poles, which a pole pair alone cannot follow. The search starts
+    from the best pole pair with no zero in the band, and from a grid of zeros inside it; the
+    smallest largest error in dB over the points up to upper_hz wins.
+    """
+    natural_hz, quality = pole_pair(frequency, magnitude, gain, upper_hz)
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.asarray(magnitude, dtype=float)
+    band = frequency <= upper_hz
+    frequency, magnitude = frequency[band], magnitude[band]
+    edge = frequency[-1]
+
+    def worst(p):
+        model = zero_pole_pair_response(frequency, gain, np.exp(p[0]), np.exp(p[1]), np.exp(p[2]))
+        return np.abs(20 * np.log10(model / magnitude)).max()
+
+    starts = [(np.log(natural_hz), np.log(quality), np.log(NO_ZERO * edge))]
+    starts += [(np.log(natural_hz * scale), np.log(q), np.log(edge * zero))
+               for scale in (0.8, 1.0, 1.4) for q in (0.4, 0.6, 0.9) for zero in (0.1, 0.25, 0.6, 1.5)]
+    best = None
+    for start in starts:
+        result = minimize(worst, start, method="Nelder-Mead",
+                          options={"xatol": 1e-6, "fatol": 1e-7, "maxiter": 6000})
+        if best is None or result.fun < best.fun:
+            best = result
+    zero_hz = min(float(np.exp(best.x[2])), NO_ZERO * edge)
+    return float(np.exp(best.x[0])), float(np.exp(best.x[1])), zero_hz
+
+
 def poles_hz(natural_hz: float, quality: float) -> tuple[complex, complex]:
     """The two poles (Hz, negative real part) of a pole pair."""
     root = np.sqrt(complex(1 - 4 * quality ** 2))

@@ -42,6 +42,16 @@ module vga(inp, inn, outp, outn);
     parameter real q6 = 0.6 from (0:inf);
     parameter real q7 = 0.6 from (0:inf);
 
+    // zero (Hz) in front of the pole pair; the fit puts it far above the band where there is none
+    parameter real fz0 = 1e15 from (0:inf);
+    parameter real fz1 = 1e15 from (0:inf);
+    parameter real fz2 = 1e15 from (0:inf);
+    parameter real fz3 = 1e15 from (0:inf);
+    parameter real fz4 = 1e15 from (0:inf);
+    parameter real fz5 = 1e15 from (0:inf);
+    parameter real fz6 = 1e15 from (0:inf);
+    parameter real fz7 = 1e15 from (0:inf);
+
     // cubic compression, 1/V^2 at the input pins: vout = gain * (v + k3 * v^3)
     parameter real k3_0 = 0.0;
     parameter real k3_1 = 0.0;
@@ -76,18 +86,18 @@ module vga(inp, inn, outp, outn);
     parameter real vocm = 1.5;                 // output common mode
     parameter real rout = 1.0  from (0:inf);   // each output, kept low so that a load barely divides
 
-    real gain, fn, q, k3, vos, rin, w0, v, u;
+    real gain, fn, q, fz, k3, vos, rin, w0, v, u, z;
 
     analog begin
         case (code)
-            0: begin gain = gain0; fn = fn0; q = q0; k3 = k3_0; vos = vos0; rin = rin0; end
-            1: begin gain = gain1; fn = fn1; q = q1; k3 = k3_1; vos = vos1; rin = rin1; end
-            2: begin gain = gain2; fn = fn2; q = q2; k3 = k3_2; vos = vos2; rin = rin2; end
-            3: begin gain = gain3; fn = fn3; q = q3; k3 = k3_3; vos = vos3; rin = rin3; end
-            4: begin gain = gain4; fn = fn4; q = q4; k3 = k3_4; vos = vos4; rin = rin4; end
-            5: begin gain = gain5; fn = fn5; q = q5; k3 = k3_5; vos = vos5; rin = rin5; end
-            6: begin gain = gain6; fn = fn6; q = q6; k3 = k3_6; vos = vos6; rin = rin6; end
-            default: begin gain = gain7; fn = fn7; q = q7; k3 = k3_7; vos = vos7; rin = rin7; end
+            0: begin gain = gain0; fn = fn0; q = q0; fz = fz0; k3 = k3_0; vos = vos0; rin = rin0; end
+            1: begin gain = gain1; fn = fn1; q = q1; fz = fz1; k3 = k3_1; vos = vos1; rin = rin1; end
+            2: begin gain = gain2; fn = fn2; q = q2; fz = fz2; k3 = k3_2; vos = vos2; rin = rin2; end
+            3: begin gain = gain3; fn = fn3; q = q3; fz = fz3; k3 = k3_3; vos = vos3; rin = rin3; end
+            4: begin gain = gain4; fn = fn4; q = q4; fz = fz4; k3 = k3_4; vos = vos4; rin = rin4; end
+            5: begin gain = gain5; fn = fn5; q = q5; fz = fz5; k3 = k3_5; vos = vos5; rin = rin5; end
+            6: begin gain = gain6; fn = fn6; q = q6; fz = fz6; k3 = k3_6; vos = vos6; rin = rin6; end
+            default: begin gain = gain7; fn = fn7; q = q7; fz = fz7; k3 = k3_7; vos = vos7; rin = rin7; end
         endcase
         w0 = 2 * `M_PI * fn;
 
@@ -102,8 +112,9 @@ module vga(inp, inn, outp, outn);
         I(x) <+ ddt(V(x)) / w0 - V(y);
         I(y) <+ ddt(V(y)) / w0 + V(y) / q + V(x) - u;
 
-        // output
-        I(outp) <+ (V(outp) - vocm - V(x) / 2) / rout;
-        I(outn) <+ (V(outn) - vocm + V(x) / 2) / rout;
+        // output, with the zero: x + x' / wz
+        z = V(x) + w0 / (2 * `M_PI * fz) * V(y);
+        I(outp) <+ (V(outp) - vocm - z / 2) / rout;
+        I(outn) <+ (V(outn) - vocm + z / 2) / rout;
     end
 endmodule

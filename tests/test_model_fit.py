@@ -7,7 +7,7 @@ import pytest
 from measure.common import MeasureError
 from model import bench
 from model.fit import (FitError, band_error_db, cubic, pole_pair, pole_pair_response, poles_hz,
-                       tone_amplitude, zero_crossing)
+                       tone_amplitude, zero_crossing, zero_pole_pair, zero_pole_pair_response)
 
 FREQUENCY = np.logspace(7, 11, 161)
 
@@ -127,6 +127,35 @@ def test_band_error_known():
 
 
 # ------------------------------------------------------------
+# Pole pair with a zero
+# ------------------------------------------------------------
+@pytest.mark.parametrize("zero_hz", [3e9, 8e9])
+def test_zero_known(zero_hz):
+    magnitude = zero_pole_pair_response(FREQUENCY, 2.0, 20e9, 0.6, zero_hz)
+    natural_hz, quality, fitted_zero = zero_pole_pair(FREQUENCY, magnitude, 2.0, 12.5e9)
+    assert fitted_zero == pytest.approx(zero_hz, rel=2e-2)
+    assert natural_hz == pytest.approx(20e9, rel=2e-2)
+    assert quality == pytest.approx(0.6, rel=2e-2)
+
+
+def test_no_zero_where_there_is_none():
+    magnitude = pole_pair_response(FREQUENCY, 2.0, 10e9, 0.7)
+    natural_hz, quality, zero_hz = zero_pole_pair(FREQUENCY, magnitude, 2.0, 10e9)
+    model = zero_pole_pair_response(FREQUENCY, 2.0, natural_hz, quality, zero_hz)
+    assert band_error_db(FREQUENCY, magnitude, model, 10e9) < 0.01
+    assert zero_hz > 20 * 10e9
+
+
+def test_zero_beats_pole_pair_on_a_lift():
+    magnitude = zero_pole_pair_response(FREQUENCY, 1.0, 25e9, 0.5, 4e9)
+    natural_hz, quality = pole_pair(FREQUENCY, magnitude, 1.0, 12.5e9)
+    pair_error = band_error_db(FREQUENCY, magnitude, pole_pair_response(FREQUENCY, 1.0, natural_hz, quality), 12.5e9)
+    fit = zero_pole_pair(FREQUENCY, magnitude, 1.0, 12.5e9)
+    zero_error = band_error_db(FREQUENCY, magnitude, zero_pole_pair_response(FREQUENCY, 1.0, *fit), 12.5e9)
+    assert pair_error > 0.3 > 0.02 > zero_error
+
+
+# ------------------------------------------------------------
 # Fit of a whole folder of runs
 # ------------------------------------------------------------
 INPUT_OHM = 10e3
@@ -165,6 +194,7 @@ def test_folder_fit_known(case_dir, write_table):
         assert p["rin"] == pytest.approx(INPUT_OHM)
         assert p["fn"] == pytest.approx(10e9, rel=5e-3)
         assert p["q"] == pytest.approx(0.6, rel=5e-3)
+        assert p["fz"] > 10 * 10e9
         assert p["k3"] == pytest.approx(-0.3 * code, rel=1e-3, abs=1e-6)
         assert p["vos"] == pytest.approx(20e-6, rel=1e-3)
 
