@@ -99,7 +99,9 @@ def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float,
     edge = frequency[-1]
 
     def worst(p):
-        model = zero_pole_pair_response(frequency, gain, np.exp(p[0]), np.exp(p[1]), np.exp(p[2]))
+        # the simplex may wander far out in log space; keep exp finite there
+        natural, q, zero = np.exp(np.clip(p, -50, 50))
+        model = zero_pole_pair_response(frequency, gain, natural, q, zero)
         return np.abs(20 * np.log10(model / magnitude)).max()
 
     starts = [(np.log(natural_hz), np.log(quality), np.log(NO_ZERO * edge))]
@@ -111,8 +113,8 @@ def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float,
                           options={"xatol": 1e-6, "fatol": 1e-7, "maxiter": 6000})
         if best is None or result.fun < best.fun:
             best = result
-    zero_hz = min(float(np.exp(best.x[2])), NO_ZERO * edge)
-    return float(np.exp(best.x[0])), float(np.exp(best.x[1])), zero_hz
+    natural, q, zero = np.exp(np.clip(best.x, -50, 50))
+    return float(natural), float(q), min(float(zero), NO_ZERO * edge)
 
 
 def poles_hz(natural_hz: float, quality: float) -> tuple[complex, complex]:
