@@ -12,6 +12,7 @@ CORE_PNG  := doc/vga_core_layout.png
 layout: build/netlist/vga_core.spice
 	@mkdir -p build/layout
 	@rm -f vga_core.mag
+	klayout -zz -rd netlist=build/netlist/vga_core.spice -rd gds=build/layout/vga_core_mim.gds -r layout/vga_core_mim.py
 	printf 'if {[catch {source layout/vga_core.tcl} problem]} { puts "vga_core.tcl: $$problem"; exit 1 }\nquit -noprompt\n' \
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }

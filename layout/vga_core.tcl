@@ -5,6 +5,7 @@
 # build/netlist/vga_core.spice; only the floorplan of the groups is fixed here.
 set netlist build/netlist/vga_core.spice
 set out     build/layout/vga_core
+set out_mim build/layout/vga_core_mim.gds
 set kit     $env(PDK_ROOT)/ihp-sg13g2
 
 # Sheet and cut resistances in ohm, typical style of libs.tech/magic/ihp-sg13g2-extract.tech
@@ -14,6 +15,10 @@ set budget     0.15
 set band       6.0
 set replica    4.0
 set unit       5.8    ;# npn13G2 pitch: neighbours share their substrate ring
+set depth      2.4    ;# plates and tail drains into a band: five rows of via1 to via4
+set run        2.0    ;# Metal1 and Metal2 run from a through resistor's head to its band
+
+proc parallel {levels} { set g 0; foreach i $levels { set g [expr {$g + 1.0 / $::sheet(m$i)}] }; return [expr {1.0 / $g}] }
 
 # ---- netlist ---------------------------------------------------------------------------
 proc microns {value} {
@@ -149,7 +154,20 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
         pin $n [expr {$xs + 0.15}] [expr {$dir > 0 ? $y0 + $wf - 0.07 : $y0 + 0.07}] $dir
     }
     for {set i 0} {$i < $nf} {incr i} { set xs [expr {$xd + $i * $p}]; rect poly [expr {$xs + 0.34}] [expr {$y0 - 0.23}] [expr {$xs + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
+    # a PMOS longer than 15 um gets a second well tap at its right end (LU.a: 20 um)
     set xg [expr {$xd + $nf * $p + 0.75}]
+    if {$kind eq "p" && $nf * $p > 15} {
+        set xt [expr {$xd + $nf * $p + 0.8}]
+        rect hvnsd $xt $y0 [expr {$xt + 0.3}] [expr {$y0 + $wf}]
+        rect hvnsc [expr {$xt + 0.07}] [expr {$y0 + 0.07}] [expr {$xt + 0.23}] [expr {$y0 + $wf - 0.07}]
+        rect m1    [expr {$xt + 0.045}] [expr {$y0 + 0.02}] [expr {$xt + 0.255}] [expr {$y0 + $wf - 0.02}]
+        set dir [expr {$body in $down ? -1 : 1}]
+        set ya [expr {$dir > 0 ? $y0 + $wf - 0.67 : $y0 + 0.07}]
+        rect via1 [expr {$xt + 0.05}] $ya [expr {$xt + 0.25}] [expr {$ya + 0.6}]
+        rect m2   $xt $ya [expr {$xt + 0.3}] [expr {$ya + 0.6}]
+        pin $body [expr {$xt + 0.15}] [expr {$dir > 0 ? $ya + 0.6 : $ya}] $dir
+        set xg [expr {$xg + 1.3}]
+    }
     set yb [expr {$y0 + $wf + 0.3}]
     rect poly [expr {$xd + 0.34}] $yb [expr {$xg + 0.23}] [expr {$yb + 0.3}]
     rect pc   $xg [expr {$yb + 0.07}] [expr {$xg + 0.16}] [expr {$yb + 0.23}]
@@ -198,10 +216,34 @@ proc rppd {name xc yc dirs {skip ""} {first 1}} {
     return [expr {[device $name w] + 2.0}]
 }
 
+# Kit cmim PCell of each size, written by vga_core_mim.py; its origin is the MIM's lower left
+proc mim_cell {w l} { return [format "cmim_%d_%d" [expr {round($w * 1000)}] [expr {round($l * 1000)}]] }
+
+# MIM from (x0, y0): top plate on a TopMetal1 tab to the left, bottom plate on a Metal5 tab
+# to the right, both down to Metal2 pins that leave upward
+proc mim {name x0 y0} {
+    lassign [device $name nets] top bottom
+    set w  [device $name w]
+    set hx [expr {$w / 2 + 0.6}]
+    set xc [expr {$x0 + 2.8 + $hx}]
+    set yc [expr {$y0 + [device $name l] / 2 + 0.6}]
+    place [mim_cell $w [device $name l]] [expr {$xc - $w / 2}] [expr {$yc - [device $name l] / 2}]
+    set xt [expr {$xc - $hx - 0.8}]
+    stack 2 6 [expr {$xt - 2.0}] [expr {$yc - 1.0}] $xt [expr {$yc + 1.0}]
+    rect m6 $xt [expr {$yc - 1.0}] [expr {$xc - $w / 2 + 0.2}] [expr {$yc + 1.0}]
+    pin $top [expr {$xt - 1.0}] [expr {$yc + 0.85}] 1
+    set xb [expr {$xc + $hx}]
+    rect m5 $xb [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
+    stack 2 5 [expr {$xb + 0.5}] [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
+    pin $bottom [expr {$xb + 1.0}] [expr {$yc + 0.35}] 1
+    return [expr {$xb + 1.5 - $x0}]
+}
+
 # npn13G2 kit unit at (x, yc), flipped by 180 degrees if flip. Collector a pin on its own side
 # or a stack to Metal5 over its bar for a band strap (collector "band"), base pin on the side
 # in base (jogged round the unit on Metal1 when it is the collector's), emitter a pin on the
-# collector's side (emitter "pin") or a stack to Metal5 at dx for a band strap.
+# collector's side (emitter "pin") or the base's ("back"), or a stack to Metal5 for a band
+# strap at dx.
 proc npn {name x yc flip base {emitter pin} {dx 0} {collector pin}} {
     set s [expr {$flip ? -1 : 1}]
     place npn13G2 $x $yc [expr {$flip ? 180 : 0}]
@@ -230,16 +272,18 @@ proc npn {name x yc flip base {emitter pin} {dx 0} {collector pin}} {
         rect m2   [expr {$x - $s * 1.9}] [expr {$yc + $s * 2.85}] [expr {$x - $s * 1.6}] [expr {$yc + $s * 3.3}]
         pin $b [expr {$x - $s * 1.75}] [expr {$yc + $s * 3.1}] $s
     }
-    if {$emitter eq "pin"} {
-        rect m2 [expr {$x - $s * 0.65}] $yc [expr {$x - $s * 0.35}] [expr {$yc + $s * 0.7}]
-        pin $e [expr {$x - $s * 0.5}] [expr {$yc + $s * 0.7}] $s
+    if {$emitter in {pin back}} {
+        set t [expr {$emitter eq "pin" ? $s : -$s}]
+        rect m2 [expr {$x - $s * 0.65}] $yc [expr {$x - $s * 0.35}] [expr {$yc + $t * 0.7}]
+        pin $e [expr {$x - $s * 0.5}] [expr {$yc + $t * 0.7}] $t
         return
     }
-    # emitter: Metal2 to Metal3 over the emitter, up to Metal5 at dx
+    # emitter: a stack to Metal5 over the emitter, then along Metal5 to dx
     set xe [expr {$x + $dx}]
     rect via2 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
-    rect m3   [expr {min($x, $xe) - 0.7}] [expr {$yc - 0.7}] [expr {max($x, $xe) + 0.7}] [expr {$yc + 0.7}]
-    stack 3 5 [expr {$xe - 0.45}] [expr {$yc - 0.6}] [expr {$xe + 0.45}] [expr {$yc + 0.6}]
+    rect m3   [expr {$x - 0.7}] [expr {$yc - 0.7}] [expr {$x + 0.7}] [expr {$yc + 0.7}]
+    stack 3 5 [expr {$x - 0.45}] [expr {$yc - 0.6}] [expr {$x + 0.45}] [expr {$yc + 0.6}]
+    rect m5   [expr {min($x, $xe) - 0.45}] [expr {$yc - 0.5}] [expr {max($x, $xe) + 0.45}] [expr {$yc + 0.5}]
     lappend ::emitters($e) [list $xe $yc]
     lappend ::straps($e) [list $xe $yc]
 }
@@ -252,9 +296,9 @@ proc cut {x y s} {
 # ---- channels --------------------------------------------------------------------------
 # A channel holds Metal3 tracks that span only their own pins and trunk; nets that reach
 # several channels join on one Metal4 trunk near the middle of their pins.
-set power {VCC VEE VTOP VGON}
-set quiet {CP CN Y1 Y2}    ;# collector and loop nodes, kept a track clear of other nets
-proc wide {net} { return [expr {$net in $::power ? 0.6 : 0.3}] }
+set power {VCC VEE VGON}    ;# on trunks at the right edge
+set quiet {CP CN Y1 Y2 GT1 GT2}    ;# collector, loop and finger base nodes, kept a track clear of other nets
+proc wide {net} { return [expr {$net in $::power || $net eq "VTOP" ? 0.6 : 0.3}] }
 
 # Give the pins gathered since mark to the channel below (-1) or above (1)
 proc hand {mark below above} {
@@ -273,10 +317,11 @@ proc handed {below above script} {
 }
 
 # Start a channel at y; its height comes from the dry pass, with one spare track
+proc channel_height {c} { return [expr {[info exists ::chanh($c)] ? $::chanh($c) + 0.65 : 1.0}] }
 proc channel {c y} {
     set ::chany($c) $y
     if {![info exists ::chanpins($c)]} { set ::chanpins($c) {} }
-    return [expr {$y + ([info exists ::chanh($c)] ? $::chanh($c) + 0.65 : 1.0)}]
+    return [expr {$y + [channel_height $c]}]
 }
 
 # Differential partner of a net: Y1 and Y2, CP and CN, INP and INN
@@ -367,7 +412,7 @@ proc pack {c {trunks ""}} {
 # downward. Returns the x after the last.
 proc kind {name} {
     if {$name eq ""} { return npn }
-    switch [device $name model] { npn13G2 { return npn } rppd { return rppd } default { return mos } }
+    switch [device $name model] { npn13G2 { return npn } rppd { return rppd } cap_cmim { return mim } default { return mos } }
 }
 proc row {items x y {down ""}} {
     set last ""
@@ -390,6 +435,7 @@ proc row {items x y {down ""}} {
                 set x [expr {$x + [rppd $name $xc [expr {$y + [head $name] + 1.1}] $dirs "" [expr {$flip eq "" ? 1 : $flip}]] + 1.2}]
             }
             mos { set x [expr {$x + [mos $name $x [expr {$y + 0.7}] $down] + 1.6}] }
+            mim { set x [expr {$x + [mim $name $x $y] + 1.6}] }
         }
     }
     return $x
@@ -402,6 +448,7 @@ proc row_height {items} {
             npn  { expr {7.2} }
             rppd { expr {2 * [head $name] + 1.7} }
             mos  { expr {[mos_height $name] + 0.7} }
+            mim  { expr {[device $name l] + 1.6} }
         }
     }]
 }
@@ -419,16 +466,24 @@ proc halves {items axis y down {gap 0.8}} {
     return [expr {$half + $gap}]
 }
 
-# Bands of upper metal: Metal5 and TopMetal1, TopMetal2 too where units reach it from afar
-proc band {net y1 y2 top} {
-    set ::bands($net) [list $y1 $y2 $top]
+# Bands of upper metal: a stack from Metal5 to the top level, or the top level alone for kind
+# far (TopMetal2 straps) or for a strap half width (Metal5 straps that wide)
+proc band {net y1 y2 top {half ""}} {
+    set ::bands($net) [list $y1 $y2 $top $half]
     return $y2
+}
+
+# How far plates and tail drains reach into a band: depth into a band of TopMetal2 with Metal5
+# straps, which the emitter nodes have, and the whole band elsewhere
+proc deep {bus} {
+    lassign $::bands($bus) b1 b2 top half
+    return [expr {[string is double -strict $half] && $top == 7 ? $::depth : $b2 - $b1 - 0.5}]
 }
 
 # Drain fingers of a tail run into its band and climb there to Metal5
 proc tail {name x y band down} {
     lassign $::bands($band) b1 b2
-    set limit [expr {$y < $b1 ? $b2 - 0.5 : $b1 + 0.5}]
+    set limit [expr {$y < $b1 ? $b1 + [deep $band] : $b2 - [deep $band]}]
     set w [mos $name $x $y $down $band $limit]
     foreach t $::taps($band) {
         lassign $t tx ty
@@ -436,37 +491,48 @@ proc tail {name x y band down} {
         set ::tapdone($band,$tx) 1
         lappend ::reach($band) $tx
         set edge [expr {$y < $b1 ? $b1 + 0.3 : $b2 - 0.3}]
+        lappend ::landing($band) [list [expr {$tx - 1.0}] [expr {$tx + 1.0}] $edge $ty]
         stack 2 5 [expr {$tx - 0.3}] $edge [expr {$tx + 0.3}] $ty
     }
     return $w
 }
 
-# Head of a ladder resistor into its band: a plate of Metal1 to Metal5 over the band, and
-# Metal1 and Metal2 from a head that lies outside it
-proc plate {bus name xc w y} {
+# Head of a ladder resistor into its band: a plate of Metal1 to Metal5 depth deep in the band,
+# and a run of Metal1 and Metal2 wide from a head that lies outside it
+proc plate {bus name xc w y {wide ""}} {
     lassign $::bands($bus) b1 b2
     set x1 [expr {$xc - $w / 2 + 0.05}]
     set x2 [expr {$xc + $w / 2 - 0.05}]
+    if {$wide eq ""} { set wide [expr {$x2 - $x1}] }
+    set r1 [expr {$xc - $wide / 2}]
+    set r2 [expr {$xc + $wide / 2}]
     set ya [expr {$b1 + 0.3}]
     set yb [expr {$b2 - 0.3}]
     set run 0
     # the head's own cuts keep the plate's 0.5 um away
     if {$y > $b2} {
         set run [expr {$y - $b2}]
-        sheet $x1 [expr {$b2 - 0.5}] $x2 [expr {$y + 0.2}] [expr {$y - 0.5}]
+        sheet $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
+        sheet $r1 [expr {$b2 - 0.5}] $r2 [expr {$y - 0.6}] [expr {$y - 0.6}]
+        set ya [expr {$yb - [deep $bus]}]
     } elseif {$y < $b1} {
         set run [expr {$b1 - $y}]
-        sheet $x1 [expr {$b1 + 0.5}] $x2 [expr {$y - 0.2}] [expr {$y + 0.5}]
+        sheet $x1 [expr {$y + 0.6}] $x2 [expr {$y - 0.2}]
+        sheet $r1 [expr {$b1 + 0.5}] $r2 [expr {$y + 0.6}] [expr {$y + 0.6}]
+        set yb [expr {$ya + [deep $bus]}]
     } elseif {$y - $b1 < $b2 - $y} {
         set ya [expr {$y + 0.5}]
+        set yb [expr {min($yb, $ya + [deep $bus])}]
         sheet $x1 [expr {$y + 0.6}] $x2 [expr {$y - 0.2}]
     } else {
         set yb [expr {$y - 0.5}]
+        set ya [expr {max($ya, $yb - [deep $bus])}]
         sheet $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.2}]
     }
     stack 1 5 $x1 $ya $x2 $yb
     lappend ::reach($bus) $x1 $x2
-    lappend ::heads($bus) [list $name $xc [expr {$x2 - $x1}] [expr {$yb - $ya}] $run]
+    lappend ::landing($bus) [list $x1 $x2 $ya $yb]
+    lappend ::heads($bus) [list $name $xc [expr {$x2 - $x1}] [expr {$yb - $ya}] [expr {[parallel {1 2}] * $run / $wide}]]
 }
 
 # Metal1 and Metal2 from the band edge y1 to y2, joined by cuts from y1 to cut
@@ -515,9 +581,11 @@ proc ladder {order found bus1 bus2 xs ab bm} {
         set ha [head $ra]
         set yc [expr {$yt + 1.0 - $ha}]
         if {$m eq ""} {
+            # a through resistor halfway between the bands, which then carry equal runs
+            set yc [expr {($yb + $yt) / 2.0}]
             rppd $ra $xc $yc {0 0}
-            plate $bus1 $ra $xc $w [expr {$yc + $ha}]
-            plate $bus2 $ra $xc $w [expr {$yc - $ha}]
+            plate $bus1 $ra $xc $w [expr {$yc + $ha}] $::run
+            plate $bus2 $ra $xc $w [expr {$yc - $ha}] $::run
             continue
         }
         set mark [llength $::pins]
@@ -538,18 +606,19 @@ proc ladder {order found bus1 bus2 xs ab bm} {
 
 # Ladder tier over the band of the lower bus at yb: lower channel, switch row, upper channel and
 # heads, then the upper bus and the ladder columns. Tails at xtail: those of the lower bus over
-# its band, those of the upper bus under that one's, with channels ${c}2 over and ${c}1 under
-# them. Returns the upper bus's bottom edge.
-proc tier {order found upper lower xs above below yb switches tails width layer xtail c} {
+# its band, then the row low, those of the upper bus under that one's, then the row high, with
+# channels ${c}2 over and ${c}1 under them. The bands keep inner apart at least. Returns the
+# upper bus's bottom edge.
+proc tier {order found upper lower xs above below yb switches tails width layer xtail c {low ""} {high ""} {inner 0} {kind ""}} {
     set hb [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra m rb; expr {$rb eq "" ? 0 : 2 * [head $rb]} }]] - 1.0)}]
     set y [channel $below [expr {$yb + $hb + 0.4}]]
     set ::switch_y($upper) [expr {$y + 0.3}]
     set y [expr {$y + 0.3 + [tcl::mathfunc::max {*}[lmap m [members $switches] {mos_height $m}]]}]
     set y [channel $above $y]
     set ha [expr {max(0, [tcl::mathfunc::max {*}[lmap k $order { lassign [dict get $found $k] ra; expr {2 * [head $ra]} }]] - 1.0)}]
-    set th [tcl::mathfunc::max 0 {*}[lmap m [members $tails] {mos_height $m}]]
-    set yt [expr {max($y + $ha + 0.4, $yb + 2 * $th + 5.0)}]
-    set ::bands($upper) [list $yt [expr {$yt + $width}] $layer]
+    set th [tcl::mathfunc::max 0 {*}[lmap m [members $tails] {mos_height $m}] [row_height $low] [row_height $high]]
+    set yt [expr {max($y + $ha + 0.4, $yb + 0.8 + $th + [channel_height ${c}2] + $th + 0.5, $yb + $inner)}]
+    set ::bands($upper) [list $yt [expr {$yt + $width}] $layer [expr {$kind eq "" ? [lindex $::bands($lower) 3] : $kind}]]
     ladder $order $found $upper $lower $xs $above $below
     foreach bus [list $lower $upper] {
         set x $xtail
@@ -561,15 +630,31 @@ proc tier {order found upper lower xs above below yb switches tails width layer 
             }
             set x [expr {$x + $w + 1.6}]
         }
+        if {$bus eq $lower} {
+            set x [handed "" ${c}2 { row $low $x [expr {$yb + 0.3}] }]
+        } else {
+            set nets [concat {*}[lmap item $high { device [lindex $item 0] nets }]]
+            set x [handed ${c}2 "" { row $high $x [expr {$yt - 7.5}] $nets }]
+        }
+        set ::width [expr {max($::width, $x + 2.0)}]
     }
     channel ${c}2 [expr {$yb + 0.8 + $th}]
     channel ${c}1 [expr {$yt - 1.3}]
     return $yt
 }
 
+# Ladder column x from x0 for columns of the given widths, and the x after the last
+proc place_columns {x0 widths} {
+    set xs {}
+    set x $x0
+    foreach w $widths { lappend xs $x; set x [expr {$x + $w}] }
+    return [list $xs $x]
+}
+
 # ---- floorplan, bottom up ----------------------------------------------------------------
-# Bias MOS and feeds; diodes, followers and loop sources; converters under EC2; the replica
-# ladder with its tails; the switch drivers; the main ladder with its tails; the pair and loads.
+# Capacitors and their switches; bias MOS and feeds; diodes, followers and loop sources;
+# converters under EC2; the replica ladder with its tails; the switch drivers; the main ladder
+# with the pair between its bands, its tails and the correction fingers at the right.
 set e1  [net [lindex [members Qm] 0] 2]
 set e2  [net [lindex [members Qm] end] 2]
 set ec1 [net [lindex [members Qc] 0] 2]
@@ -578,53 +663,82 @@ set ec2 [net [lindex [members Qc] end] 2]
 proc build {} {
     global e1 e2 ec1 ec2 band replica unit
     set ::pins {}
-    foreach a {chanpins emitters straps heads taps tapdone bands reach} { array unset ::$a }
+    foreach a {chanpins emitters straps heads taps tapdone bands reach landing} { array unset ::$a }
 
-    # main and replica columns side by side, the largest conductance in the middle
+    # columns by conductance, the largest next to the pair; through resistors last
     set main [columns [members Ms] $e1 $e2 [members Re]]
     set copy [columns [members Mrs] $ec1 $ec2 [members Rr]]
     set keys [lmap m [members Ms] { net $m 1 }]
     set ranked [lsort -real -decreasing -index 0 [lmap k $keys { list [expr {1.0 / [ohms [lindex [dict get $main $k] 0]]}] $k }]]
-    set order {}
-    foreach item $ranked i [lsearch -all $ranked *] { if {$i % 2} { lappend order [lindex $item 1] } else { set order [linsert $order 0 [lindex $item 1]] } }
     set through [lrange [dict keys $main] end-[expr {[llength [members Re]] - 1}] end]
-    set order [concat [lrange $through 1 end] $order [lindex $through 0]]
+    set order [concat [lmap item $ranked { lindex $item 1 }] $through]
     set copy_order [lmap k $order { expr {$k in $keys ? $k : [lindex [members Rr] 0]} }]
-    set widths [lmap k $order j $copy_order { expr {max([span [dict get $main $k]], [span [dict get $copy $j]]) + 1.6} }]
-    set columns [expr [join $widths +]]
+    set widths [lmap k $order { expr {[span [dict get $main $k]] + 1.6} }]
+    set copy_widths [lmap k $copy_order { expr {[span [dict get $copy $k]] + 1.6} }]
 
-    # Side 1 left of one axis and side 2 mirrored, so that each loop node Y stays on a short
-    # track of channel q: diodes, followers and loop sources flipped, follower bases and loop
-    # drains up; over them the converters, flipped, collectors down, bases and emitters up
-    set lower [lmap s {1 2} { concat [npns [list "" {*}[sided Qd $s]] 1 -1] [npns [sided Qf $s] 1 1] [sided Mp $s] }]
-    set upper [lmap s {1 2} { npns [list "" {*}[sided Qc $s]] 1 1 band 0 }]
+    # Pair: two common-centroid rows whose collectors face one channel, sense units in the
+    # middle, a dummy at each end; the loads at the right end face the same channel.
+    # Row 0 takes A B B A from the order, row 1 the opposite side in the same column.
     set units [centroid [members "Qm|Qs"] Qs]
     set cols [expr {[llength $units] / 2}]
-    set axis [expr {max($unit * ($cols + 2) / 2.0, 0.8 + [measure { row [lindex $lower 0] 0 0 {VCC PB} }])}]
-    # the column of largest conductance on the axis, nearest the emitter centroids
-    set best [lindex $ranked 0 1]
-    set x [expr {$axis - [tcl::mathop::+ 0 {*}[lrange $widths 0 [lsearch $order $best]-1]] - [device [lindex [dict get $main $best] 0] w] / 2 - 0.2}]
-    set x [expr {max(0, $x)}]
-    set xs {}
-    foreach w $widths { lappend xs $x; set x [expr {$x + $w}] }
-    set xtail [expr {$x + 0.6}]
-    set ::width [expr {max(2 * $axis, $xtail + 30)}]
+    set rows {{} {}}
+    for {set c -1} {$c <= $cols} {incr c} {
+        set a [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c}]] : ""}]
+        set b [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c + 1}]] : ""}]
+        if {$a ne "" && [side $a] != [expr {(($c + 1) / 2) % 2 ? 2 : 1}]} { lassign [list $b $a] a b }
+        lset rows 0 end+1 $a
+        lset rows 1 end+1 $b
+    }
+    lassign [centroid [members Rc]] load_upper load_lower
+    # Row 0 sends its emitters up to E1 or down past row 1 to E2, row 1 the other way: dx of
+    # a quarter pitch either side spaces the Metal5 straps evenly where E1 and E2 run side by
+    # side, against their coupling, which the differential half circuit sees twice.
+    set dx [expr {$unit / 4}]
+    set pair_items [list [concat [npns [lindex $rows 1] 0 -1 band $dx] [list [list $load_lower -1]]] \
+                         [concat [npns [lindex $rows 0] 1 1 band -$dx] [list $load_upper]]]
+    set xpair 0.5
+    set pair_right [measure { row [lindex $pair_items 1] $xpair 0 }]
+    lassign [place_columns [expr {$pair_right + 2.0}] $widths] xs xend
+    set xtail [expr {$xend + 0.6}]
 
-    # bias MOS and feeds
-    set misc [concat [members Mpb] [members Mnb] [members Rfd] [members Mf]]
-    handed "" m { row $misc [expr {max(0, $xtail + 28 - [measure { row $misc 0 0 }])}] 0.1 }
-    set y [channel m [expr {0.1 + [row_height $misc]}]]
+    # Loop rows: side 1 left of one axis and side 2 mirrored, so that each loop node Y stays on
+    # a short track of channel q: diodes, followers, loop sources and zero resistors flipped,
+    # follower bases and loop drains up; over them the converters and replica tails, flipped,
+    # collectors down, bases and emitters up
+    set lower [lmap s {1 2} { concat [npns [list "" {*}[sided Qd $s]] 1 -1] [npns [sided Qf $s] 1 1] [sided Mp $s] [sided Rz $s] }]
+    set upper [lmap s {1 2} { concat [npns [list "" {*}[sided Qc $s]] 1 1 band 0] [npns [sided Qr $s] 1 1 back 0 band] [sided Ry $s] }]
+    set loop_down [concat VCC PB [lmap r [members Rz] { net $r 1 }]]
+    set axis [expr {max($xtail / 2.0, 0.8 + [measure { row [lindex $lower 0] 0 0 $loop_down }], 0.8 + [measure { row [lindex $upper 0] 0 0 }])}]
+    # the replica columns start over the converters, whose emitters reach EC1 between them
+    set converters [measure { row [lindex $upper 0] 0 0 }]
+    lassign [place_columns [expr {max(0.5, $axis - 0.8 - $converters)}] $copy_widths] copy_xs copy_end
+    set copy_tail [expr {$copy_end + 0.6}]
+    set ::width [expr {max(2 * $axis, $xtail + 30, $copy_tail + 30)}]
+
+    # capacitors and their switches
+    set y 0.1
+    foreach group {Cx Cy} c {k1 k2} {
+        set big [concat {*}[lmap s {1 2} { concat [sided $group $s] [lmap m [sided M[string index $group 1] $s] { if {[device $m model] eq "cap_cmim"} continue; set m }] }]]
+        handed [expr {$group eq "Cx" ? "" : "k1"}] $c { row $big 0.5 $y }
+        set y [channel $c [expr {$y + [row_height $big]}]]
+    }
+
+    # bias MOS, feeds and the zero capacitors
+    set misc [concat [members Mpb] [members Mnb] [members Mtp] [members Mtb] [members Rfd] [members Mf] \
+        [concat {*}[lmap s {1 2} { concat [sided Cz $s] [sided Mz $s] }]]]
+    handed k2 m { row $misc [expr {max(0, $::width - 2 - [measure { row $misc 0 0 }])}] $y }
+    set y [channel m [expr {$y + [row_height $misc]}]]
 
     # loop rows
-    handed m q { halves $lower $axis $y {VCC PB} }
+    handed m q { halves $lower $axis $y $loop_down }
     set y [channel q [expr {$y + 7.2}]]
     handed q c { halves $upper $axis $y "" 0 }
     set y [channel c [expr {$y + 7.2}]]
 
-    # replica ladder and its tails
-    set yb [band $ec2 [expr {$y + 0.3}] [expr {$y + 0.3 + $replica}] 6]
-    set yt [tier $copy_order $copy $ec1 $ec2 $xs ra rb $yb Mrs Mr $replica 7 $xtail r]
-    set y [band $ec1 $yt [expr {$yt + $replica}] 7]
+    # replica ladder and its sinks
+    set yb [band $ec2 [expr {$y + 0.3}] [expr {$y + 0.3 + $replica}] 6 0.45]
+    set yt [tier $copy_order $copy $ec1 $ec2 $copy_xs ra rb $yb Mrs Mk $replica 7 $copy_tail r "" "" 0 far]
+    set y [band $ec1 $yt [expr {$yt + $replica}] 7 far]
 
     # switch drivers under their columns: PMOS row, then NMOS row
     foreach kind {pmos nmos} c {dp dn} {
@@ -638,41 +752,31 @@ proc build {} {
         set y [channel $c [expr {$y + 0.5 + [row_height [members "Mi|Mo"]]}]]
     }
 
-    # main ladder between E2 and E1, tails at the right
-    set yb [band $e2 $y [expr {$y + $band}] 7]
-    set yt [tier $order $main $e1 $e2 $xs la lb $yb Ms Mt $band 6 $xtail t]
-    set y [expr {$yt + $band}]
+    # Main ladder between E2 and E1 with the pair between the bands at its left; the tails and
+    # the correction fingers with their emitter resistors at the right, each under or over its
+    # own band, collectors strapped into it
+    set inner [expr {1.0 + [channel_height lo] + 7.2 + [channel_height mid] + 7.2 + [channel_height hi] + 1.0}]
+    set low  [concat [npns [sided Qx 2] 1 1 back 0 band] [sided Rx 2]]
+    set high [concat [npns [sided Qx 1] 0 -1 back 0 band] [sided Rx 1]]
+    set yb [band $e2 $y [expr {$y + $band}] 7 0.5]
+    set yt [tier $order $main $e1 $e2 $xs la lb $yb Ms Mt $band 7 $xtail t $low $high $inner]
 
-    # Pair: two common-centroid rows whose collectors face one channel, sense units in the
-    # middle, a dummy at each end; the loads at the right end face the same channel.
-    # Row 0 takes A B B A from the order, row 1 the opposite side in the same column.
-    set rows {{} {}}
-    for {set c -1} {$c <= $cols} {incr c} {
-        set a [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c}]] : ""}]
-        set b [expr {$c >= 0 && $c < $cols ? [lindex $units [expr {2 * $c + 1}]] : ""}]
-        if {$a ne "" && [side $a] != [expr {(($c + 1) / 2) % 2 ? 2 : 1}]} { lassign [list $b $a] a b }
-        lset rows 0 end+1 $a
-        lset rows 1 end+1 $b
-    }
-    lassign [centroid [members Rc]] upper lower
-    set x [expr {$axis - $unit * ($cols + 2) / 2.0}]
-    # The base channel keeps 1 um off the E1 band, against coupling into the bases. Row 0's
-    # emitter straps pass row 1 beside its stacks: dx -1.2 and 0.6 keep TopMetal2 2 um apart.
-    set y [channel lo [expr {$y + 1.0}]]
-    handed lo mid { row [concat [npns [lindex $rows 1] 0 -1 band 0.6] [list [list $lower -1]]] $x $y [net $lower 0] }
+    set y [channel lo [expr {$yb + 1.0}]]
+    handed lo mid { row [lindex $pair_items 0] $xpair $y [net $load_lower 0] }
     set y [channel mid [expr {$y + 7.2}]]
-    set right [handed mid hi { row [concat [npns [lindex $rows 0] 1 1 band -1.2] [list $upper]] $x $y [net $upper 1] }]
+    set right [handed mid hi { row [lindex $pair_items 1] $xpair $y [net $load_upper 1] }]
     channel hi [expr {$y + 7.2}]
     set ::width [expr {max($::width, $right)}]
 }
 
 # ---- routing ---------------------------------------------------------------------------
-# Metal4 of trunks and stacks: a trunk keeps 0.4 um from any other
+# Metal4 of trunks and stacks: a trunk keeps 0.4 um from any other, 1.2 um where either is quiet
 set m4 {}
-proc free {x w y1 y2} {
+proc free {x w y1 y2 {quiet 0}} {
     foreach r $::m4 {
-        lassign $r a b c d
-        if {$x + $w / 2 + 0.4 > $a && $x - $w / 2 - 0.4 < $b && $y2 + 0.4 > $c && $y1 - 0.4 < $d} { return 0 }
+        lassign $r a b c d q
+        set g [expr {$quiet || $q eq "quiet" ? 1.2 : 0.4}]
+        if {$x + $w / 2 + $g > $a && $x - $w / 2 - $g < $b && $y2 + 0.4 > $c && $y1 - 0.4 < $d} { return 0 }
     }
     return 1
 }
@@ -704,11 +808,11 @@ proc trunks {} {
             set mid [lindex $xs [expr {[llength $xs] / 2}]]
             for {set i 0} {$i < 2000} {incr i} {
                 set x [expr {$mid + ($i % 2 ? 1 : -1) * ($i / 2) * 0.1}]
-                if {[free $x $w $y1 $y2]} break
+                if {[free $x $w $y1 $y2 [expr {$n in $::quiet}]]} break
             }
         }
         set x [grid $x]
-        lappend ::m4 [list [expr {$x - $w / 2}] [expr {$x + $w / 2}] $y1 $y2]
+        lappend ::m4 [list [expr {$x - $w / 2}] [expr {$x + $w / 2}] $y1 $y2 [expr {$n in $::quiet ? "quiet" : ""}]]
         dict set out $n [list $x $chans]
     }
     return $out
@@ -765,18 +869,50 @@ proc route {} {
 }
 
 # Bands across the block, and the straps of the emitters and collectors on them: Metal5 to a
-# near band, TopMetal2 to a far one
+# near band, TopMetal2 to a far one. A band of kind far, or one with Metal5 straps of a given
+# half width, is its top level alone, a half to a third of the stack's capacitance for little
+# more resistance, with cuts down to Metal5 only where something lands on it.
 proc bands {} {
     foreach bus [array names ::bands] {
-        lassign $::bands($bus) y1 y2 top
+        lassign $::bands($bus) y1 y2 top half
         set straps [expr {[info exists ::straps($bus)] ? $::straps($bus) : {}}]
         set xs [concat $::reach($bus) [lmap e $straps { lindex $e 0 }]]
         set ::bandx($bus) [expr {[tcl::mathfunc::min {*}$xs] - 1.2}]
-        paint_stack 5 $top $::bandx($bus) $y1 [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] $y2
+        if {$half eq ""} {
+            paint_stack 5 $top $::bandx($bus) $y1 [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] $y2
+        } else {
+            rect m$top $::bandx($bus) $y1 [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] $y2
+            set spans [expr {[info exists ::landing($bus)] ? $::landing($bus) : {}}]
+            foreach e [expr {$half eq "far" ? {} : $straps}] {
+                lassign $e x y
+                set edge [expr {$y < $y1 ? $y1 + 0.3 : $y2 - 0.3}]
+                lappend spans [list [expr {$x - 1.0}] [expr {$x + 1.0}] $edge [expr {$edge + ($y < $y1 ? 2.0 : -2.0)}]]
+            }
+            # landings closer than the TopMetal1 space share one patch
+            set merged {}
+            foreach s [lsort -real -index 0 $spans] {
+                lassign $s a b c d
+                set c [expr {min($c, $d)}]
+                set d [expr {max([lindex $s 2], $d)}]
+                if {[llength $merged] && $a < [lindex $merged end 1] + 1.7} {
+                    lassign [lindex $merged end] ma mb mc md
+                    lset merged end [list $ma [expr {max($b, $mb)}] [expr {min($c, $mc)}] [expr {max($d, $md)}]]
+                } else { lappend merged [list $a $b $c $d] }
+            }
+            # a TopVia2 cut needs 1.9 um of TopMetal1
+            foreach s $merged {
+                lassign $s a b c d
+                set grow [expr {max(0, (2.4 - ($b - $a)) / 2)}]
+                paint_stack 5 $top [expr {$a - $grow}] $c [expr {$b + $grow}] $d
+            }
+        }
         foreach e $straps {
             lassign $e x y
             set to [expr {$y < $y1 ? $y1 + 0.5 : $y2 - 0.5}]
-            if {$top == 6} {
+            if {$half ne "" && $half ne "far"} {
+                set to [expr {$y < $y1 ? $y1 + 1.5 : $y2 - 1.5}]
+                rect m5 [expr {$x - $half}] $y [expr {$x + $half}] $to
+            } elseif {$top == 6} {
                 rect m5 [expr {$x - 0.45}] $y [expr {$x + 0.45}] $to
             } else {
                 paint_stack 5 7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
@@ -790,6 +926,7 @@ proc bands {} {
 set top vga_core
 gds readonly true
 gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $out_mim
 load $top -silent
 foreach pass {1 0} {
     set dry $pass
@@ -821,26 +958,30 @@ foreach net $ports {
     port make [incr index]
 }
 foreach net [array names track] { if {$net ni $ports} { tag $net {*}[spot $net] m3 } }
-foreach bus [array names bands] { tag $bus [expr {$bandx($bus) + 0.3}] [expr {[lindex $bands($bus) 0] + 0.3}] m5 }
+foreach bus [array names bands] { tag $bus [expr {$bandx($bus) + 0.3}] [expr {[lindex $bands($bus) 0] + 0.3}] [expr {[lindex $bands($bus) 3] eq "" ? "m5" : "m[lindex $bands($bus) 2]"}] }
 
 # ---- degeneration straps -----------------------------------------------------------------
 # Band metal from the emitter centroid to each head, the head's Metal1 and Metal2 run to the
-# band, and the four cut arrays of its plate up to Metal5.
-proc parallel {levels} { set g 0; foreach i $levels { set g [expr {$g + 1.0 / $::sheet(m$i)}] }; return [expr {1.0 / $g}] }
-proc cuts {w h} { return [expr {max(1, floor(($w + 0.19) / 0.48) * floor(($h + 0.19) / 0.48))}] }
+# band, and the cut arrays of its plate up to Metal5, or TopMetal2 on a band of that alone.
+proc cuts {w h {pitch 0.48}} { return [expr {max(1, floor(($w + $pitch - 0.29) / $pitch) * floor(($h + $pitch - 0.29) / $pitch))}] }
 set main_g [tcl::mathop::+ 0 {*}[lmap name [members Re] { expr {1.0 / [ohms $name]} }]]
 set copy_g [tcl::mathop::+ 0 {*}[lmap name [members Rr] { expr {1.0 / [ohms $name]} }]]
 set ratio [expr {$copy_g > 0 ? $main_g / $copy_g : 1.0}]
 set over 0
 foreach bus [list $e1 $e2 $ec1 $ec2] limit [list $budget $budget [expr {$budget * $ratio}] [expr {$budget * $ratio}]] {
-    lassign $bands($bus) y1 y2 level
-    set sheet_band [parallel [lrange {5 6 7} 0 [expr {$level - 5}]]]
+    lassign $bands($bus) y1 y2 level half
+    set sheet_band [parallel [expr {$half ne "" ? $level : [lrange {5 6 7} 0 [expr {$level - 5}]]}]]
     set xs [lmap e $emitters($bus) {lindex $e 0}]
     set centre [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
     foreach h $heads($bus) {
         lassign $h name xc w depth run
-        set r [expr {$sheet_band * abs($xc - $centre) / ($y2 - $y1) + [parallel {1 2}] * $run / $w}]
+        set r [expr {$sheet_band * abs($xc - $centre) / ($y2 - $y1) + $run}]
         foreach v {via1 via2 via3 via4} { set r [expr {$r + $cut($v) / [cuts [expr {$w - 0.1}] [expr {$depth - 0.1}]]}] }
+        if {$half ne ""} {
+            foreach v [lrange {via5 via6} 0 [expr {$level - 6}]] pitch {0.84 1.96} {
+                if {$v ne ""} { set r [expr {$r + $cut($v) / [cuts [expr {$w - 0.1}] [expr {$depth - 0.1}] $pitch]}] }
+            }
+        }
         puts [format "strap %-4s %-8s %5.1f um from the emitter centroid: %.3f ohm (limit %.3f)" $bus $name [expr {abs($xc - $centre)}] $r $limit]
         if {$r > $limit} { set over 1 }
     }

@@ -15,10 +15,21 @@ from pathlib import Path
 
 # ---- budgets in fF -----------------------------------------------------------------------
 BUDGET = {
-    "CP": 12.0,
-    "CN": 12.0,
-    "Y1": 15.0,
-    "Y2": 15.0,
+    "E1":  50.0,
+    "E2":  50.0,
+    "EC1": 40.0,
+    "EC2": 40.0,
+    "GT1": 40.0,
+    "GT2": 40.0,
+    "CP":  12.0,
+    "CN":  12.0,
+    "Y1":  15.0,
+    "Y2":  15.0,
+}
+
+# ---- matched pairs: largest over smallest, at most -----------------------------------------
+MATCH = {
+    ("E1", "E2"): 1.10,
 }
 
 
@@ -52,6 +63,13 @@ def main():
         verdict = "ok" if total[net] <= budget else "over"
         failed |= verdict != "ok"
         print(f"wiring {net:<3} {total[net]:6.2f} fF (budget {budget:5.1f} fF) {verdict}")
+    for (a, b), limit in MATCH.items():
+        if a not in total or b not in total:
+            continue
+        ratio = max(total[a], total[b]) / min(total[a], total[b])
+        verdict = "ok" if ratio <= limit else "over"
+        failed |= verdict != "ok"
+        print(f"wiring {a}/{b} {ratio:6.3f}    (limit {limit:5.2f})    {verdict}")
     sys.exit(1 if failed else 0)
 
 
