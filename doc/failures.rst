@@ -366,3 +366,67 @@ the model straddled that boundary, so it read 20 % wide. Fix: the phases run one
 of the best phase, and the width is the open run around it (81 % at code 0, typical). A test on
 an ideal record with 25 ps edges and three lags holds the width to (80 - 25 + 12.5) / 80 of the
 UI.
+
+7.4 A pole pair cannot follow the bypassed correction
+-----------------------------------------------------
+With the npn correction of section 8, the loop transconductor is degenerated at 100 MHz and
+undegenerated above the 1 GHz bypass zero, so the correction strengthens over a decade and the
+low codes lift by 0.1 to 0.4 dB between 1 and 4 GHz before their poles. The pole pair fitted
+0.375 dB worst at code 0 at typical (model bench, schematic, 2026-12-21). Fix: a left-half-plane
+zero in front of the pole pair, fitted per code with it (it lands far above the band where there
+is none). The same run then gave 0.087 dB.
+
+8. Correction path with an npn loop transconductor
+==================================================
+
+The hv NMOS replica tail limited the converter loop to a gm / C_Y near 3.5 GHz on the schematic
+and 2.4 GHz extracted at slow_hot (section 6.2). Two correction paths with an npn13G2 as the
+loop's transconductor were built as first cuts on the schematic and measured on the same runs
+(correction budget, section 3). Both keep the replica diodes, the converters and the switched
+replica ladder, take the static tail current from the reference on hv NMOS tails, and carry the
+correction on npn13G2 fingers at E whose base node GT also drives an identical npn13G2 replica
+tail at EC.
+
+8.1 High-gain loop, first cut
+-----------------------------
+Twelve fingers and eight replica units a side at 0.125 mA gave 15 to 27 degrees of converter
+margin and 6 dB of code-0 peaking, and code 7 read 1.23 dB high at slow_hot because the ladder
+trim of the hv NMOS loop (fraction 0.58) was kept. Fix: four fingers and two replica units at
+0.6 mA behind a shared 0.1 V emitter resistor, a retrim at typical, a series RC on Y switched in
+at codes 0 and 1, and a MIM across the emitter resistors switched in from code 2 up, so that the
+transconductor keeps its resistor ratio at 100 MHz and its full gm above 1 GHz.
+
+8.2 Loop source in triode
+-------------------------
+At 33 uA/um the loop source had a Vdsat of 0.62 V and the differential loop gain at code 7 was
+8 dB. Halving the density put Mp in saturation at 2.375 V (0.57 V of Vsd against 0.44 V) but
+doubled its drain capacitance, which now dominates C_Y.
+
+8.3 Replica switch on-resistance moves the gain with the supply
+---------------------------------------------------------------
+The replica ladder sits at VCC less two Vbe and the main ladder at the input less one Vbe, so the
+replica switches see a Vgs that the VGON hold does not set. With the switches at 60 % of their
+branch, code 7 moved 0.5 to 0.64 dB over the supply and the corners. Fix: the replica switch is
+5 % of its branch, so its on-resistance hardly enters the replica's value.
+
+8.4 The fingers feed the loop back
+----------------------------------
+The fingers change the branch currents, which the sense units and diodes pass to S and EC. This
+path is a positive loop of strength about k / a (0.8 at code 7) that the probe at GR does not
+break, so the differential probe reads 10 dB at code 7 and shows -180 degrees at DC. With the
+finger bases moved to GR in a scratch copy, the converter loop alone reads 16.5 dB (fraction
+0.87) and crosses at 8.7 GHz at slow_hot. The 26 dB aimed for was not reached, because the
+fraction a at code 7 stays near 0.6.
+
+8.5 Ratio-defined loop, dropped
+-------------------------------
+The second path made Y a low-impedance node: a small npn13G2 Qdm on GT took the loop source
+current that the converters left, so the replica tail (m units) took m / (m + 1) of the replica
+current whatever the loop gain. With m = 4, five fingers and a replica-switch rail held at the
+replica's common mode (VR = EC + VGON - E), it reached 6.63 GHz at code 7 at slow_hot, but the
+correction added only 1.9 of the 5.3 dB that full cancellation needs at typical, code 7 stayed
+0.68 dB low at slow_hot and fast, code-0 peaking was 2.7 to 3.7 dB, and 9 of 40 mismatch
+samples lost their operating point in vga_bias (offset 2.00 mV and gain 1.34 % on the 31 that
+converged). A stronger correction (replica switches one and two times wider) cut code 7 to 5.1
+and 3.6 GHz at slow_hot without removing the hot loss, and 28 fF on Y needed for 57 degrees of
+common-mode margin took 0.4 GHz. The path was dropped for the high-gain loop of 8.1.
