@@ -13,207 +13,193 @@ Each side of the pair has twelve main units and four sense units on its emitter 
 sense collectors feed four replica diodes from VCC at the pair's current density, so the diode
 node S carries the branch's Vbe with its emitter-resistance part. Eight converter units follow S
 onto EC, and the switched replica of the degeneration ladder between EC1 and EC2 turns the
-difference into a current. A loop holds the converter current constant: the loop source Mp feeds
-the converter collectors at Y, four follower units drive the tail-gate node GT, and the replica
-tail Mr on GT takes the replica current. The three tail fingers on GT carry three times the
-replica tail current into E, which lowers the opposite branch's emitter current as the correction
-needs.
+difference into a current.
 
-Every npn13G2 instance draws 10 % of its area, 2.6 mV of Vbe, whatever its size. How a draw
-reaches the input depends on where it sits. The coefficients in the table below were taken at
-typical, code 7, by moving one group on side 1 by a known amount in a nominal operating point
-(1 % of area on every unit of a group, 1 % of width or one sigma of length on one MOS). They were
-taken on the rebuilt netlist before its last two sizing steps (gate drivers at 1.0 mA, replica
-resistor scale 0.75), which move them by a few percent.
+The converter loop holds the converter current constant. The loop source Mp feeds the converter
+collectors at Y, four follower units drive the gate node GT, and four npn13G2 replica units Qr
+on GT take the replica current at EC. Eight npn13G2 correction fingers Qx on the same GT carry
+twice the replica current into E, which lowers the opposite branch's emitter current as the
+correction needs. Fingers and replica units are one device at one current (0.3 mA) behind
+emitter resistors that drop 0.1 V, so their ratio holds over process and temperature. Their Vce
+differ (E against EC), which the kit's npn13G2 follows within 0.5 % down to 0.25 V (tool notes).
+
+The static tail current no longer passes through the loop. Four hv NMOS tails Mt a side on the
+gate NT carry 0.3 mA from the reference (Mtp copies the loop bias PB into the diode Mtb), and
+the EC sinks Mk on NT add 1 mA to the converter current. The fingers carry the other 2.4 mA of
+each tail, and the correction rides on them.
+
+Two parts follow the gain word. From code 2 up, G1 closes a MIM across each emitter resistor of
+the fingers and of the replica, so the loop's transconductor keeps its resistor ratio at 100 MHz
+and its full gm above 1 GHz. At codes 0 and 1, where the replica ladder is largest and the loop
+fraction highest, GB2 closes a 50 ohm and 300 fF series RC on Y.
+
+2. Bandwidth budget at slow_hot
+===============================
+
+The ceilings were measured on the landed circuit (hv NMOS replica tail), by removing the replica
+ladder from the netlist of an ac run at slow_hot and running it again, schematic and extracted.
+The stage poles come from the same runs at code 7: the input (INP - INN over the source), the
+collector stage (CP - CN over INP - INN) and the buffer (OUTP - OUTN over CP - CN). The table
+below lists them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 34 16 16 16 18
 
-   * - Group
-     - Offset per 1 % of area or width
-     - Mechanism
-   * - Pair main units (all twelve)
-     - 0.25 mV (0.95 Vt)
-     - mostly their share of the emitter current against the sense units; their own Vbe is
-       about 70 % cancelled by the correction
-   * - Sense units (all four)
-     - 0.075 mV (0.29 Vt)
-     - density term and current-share term largely cancel
-   * - Replica diodes
-     - 0.22 mV
-     - Vbe one for one
-   * - Converters
-     - 0.21 mV
-     - Vbe one for one
-   * - Loop source Mp
-     - 0.59 mV, about 55 ohm x delta-I
-     - three times through the replica tail, plus the converter Vbe
-   * - Replica tail Mr
-     - 0.33 mV, about 31 ohm x delta-I
-     - its length draw (3 nm on 0.45 um) is twice its threshold draw
-   * - One tail finger
-     - about 15 ohm x delta-I
-     - tail current imbalance against Re(7) of 37.9 ohm
+   * - Code 7, slow_hot
+     - Whole amplifier
+     - Input
+     - Collector stage
+     - Buffer
+   * - Correction opened, schematic
+     - 9.08 GHz
+     - 17.9 GHz
+     - 15.4 GHz
+     - 84 GHz
+   * - Correction opened, extracted
+     - 7.37 GHz
+     - 19.1 GHz
+     - 10.4 GHz
+     - 84 GHz
+   * - Landed correction, schematic
+     - 4.71 GHz
+     - 19.2 GHz
+     - 6.4 GHz
+     - 84 GHz
+   * - Landed correction, extracted
+     - 3.73 GHz
+     - 19.4 GHz
+     - 4.6 GHz
+     - 84 GHz
 
-2. Offset and gain mismatch
+With the correction opened, code 7 is only 10.45 dB, so the correction carries 3.5 dB of the
+14 dB at slow_hot. An ideal correction would leave the extracted amplifier near 7.4 GHz. The
+budget therefore holds three targets at slow_hot on the extracted core: the input stage at
+13 GHz or more (met, 19 GHz), the collector stage at 9 GHz or more (10.4 GHz with the landed
+layout, which carried 31 to 35 fF of wiring on CP and CN, now 22 fF), and the correction at
+15 GHz or more. A first-order correction at 15 GHz that carries a third of the gain costs about
+0.35 dB at 6 GHz, so the 7.4 GHz ceiling then becomes about 6.5 GHz.
+
+The remaining lever is the pair current. Scaling the tails by s with Rc and Re scaled by 1/s
+keeps the gain, the headroom (Rc I0 = 0.40 V) and the correction share, and moves the collector
+stage up by nearly s, because most of its capacitance is wiring, follower input and the
+common-mode sense. A trial at s = 1.2 (Rc 125 ohm, Re(0) 194 ohm, fingers and static tail
+1.2 times) raised code 7 at slow_hot from 5.87 to 6.07 GHz on the schematic and took the power
+to 54.6 mW, against the specification's 55 mW, and raised code-2 peaking to 2.7 dB. It was not
+kept: the margin under 55 mW is too small for the gain it buys.
+
+3. Correction paths compared
+============================
+
+Four circuits were measured on the same runs: the landed hv NMOS loop, the high-gain npn loop as
+first cut (A), the ratio-defined loop (B, doc/failures.rst 8.5) and the committed npn loop,
+which is A with eight fingers and four replica units at 0.3 mA. The table below lists them,
+all schematic. "dm" and "cm" are the converter probe with both sides broken, differential and
+common mode (stb bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - Landed hv NMOS loop
+     - A, first cut
+     - B, ratio loop
+     - Committed
+   * - Code 7 at slow_hot
+     - 12.59 dB, 4.71 GHz
+     - 13.76 dB, 5.87 GHz
+     - 13.32 dB, 6.63 GHz
+     - COMMITTED_SH
+   * - Code 7 at fast_cold
+     - 14.25 dB, 7.62 GHz
+     - 13.97 dB, 9.50 GHz
+     - 14.25 dB, 9.14 GHz
+     - COMMITTED_FC
+   * - Gain error, worst of five corners
+     - 1.41 dB
+     - 0.24 dB
+     - 0.68 dB
+     - COMMITTED_ERR
+   * - dm probe, code 7, slow_hot (gain, crossover, margin)
+     - LANDED_DM7
+     - 10.2 dB, 10.0 GHz, 64 deg
+     - 10.6 dB, 5.9 GHz, 95 deg
+     - COMMITTED_DM7
+   * - Least margin, dm and cm, codes 0 and 7, slow_hot and fast_cold
+     - LANDED_PM
+     - 62 deg
+     - 57 deg
+     - COMMITTED_PM
+   * - Offset sigma, 40 samples at typ
+     - 2.28 mV
+     - 3.76 mV
+     - 2.00 mV (31 of 40 converged)
+     - COMMITTED_OFS
+   * - Gain sigma/mean, 40 samples at typ
+     - 1.20 %
+     - 1.13 %
+     - 1.34 % (31 of 40)
+     - COMMITTED_GM
+   * - Forward Vbc at the code-0 trough, slow, 1.50 V in
+     - 0.277 V (pair)
+     - 0.546 V (fingers, Vce 0.32 V)
+     - 0.443 V (fingers, Vce 0.40 V)
+     - COMMITTED_VBC
+   * - Power at typ
+     - 48.0 mW
+     - 50.9 mW
+     - 48.5 mW
+     - COMMITTED_PWR
+
+A second sizing of A (eight diodes, twelve converters, eight fingers and four replica units at
+0.26 mA, 0.2 V emitter drop, 0.6 mA of static tail) reached 2.15 mV and 0.96 %, but lost the
+gain at slow_hot (0.44 to 0.48 dB) and 0.2 GHz there, because the larger emitter drop and the
+higher Y left Mp little room at 2.375 V. The committed sizing keeps A's emitter drop and sense
+chain and splits only the fingers and replica into more units.
+
+4. Offset and gain mismatch
 ===========================
 
-The table below splits the mismatch at code 7 by device group. The budget column is what each
-group may take for the sum to stay at 1.7 mV and 0.8 %, the margins under the specification's
-2 mV and 1 %. The measured columns come from 40-sample mm runs at typical on the schematic of the
-committed circuit, each with every instance outside the group held at nominal (``mm_ok=0``).
+SPLIT_TEXT
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 15 15 15 15
-
-   * - Group
-     - Units a side
-     - Offset budget (mV)
-     - Offset measured (mV)
-     - Gain budget (%)
-     - Gain measured (%)
-   * - Pair main units
-     - 12
-     - 0.90
-     - 1.22
-     - 0.30
-     - 0.45
-   * - Sense units
-     - 4
-     - 0.30
-     - 0.42
-     - 0.35
-     - 0.60
-   * - Replica diodes
-     - 4
-     - 0.70
-     - 1.36
-     - 0.20
-     - 0.33
-   * - Converters
-     - 8
-     - 0.60
-     - 1.08
-     - 0.10
-     - 0.03
-   * - Loop source, drivers, mirrors
-     - 1 to 4
-     - 0.40
-     - 0.79
-     - 0.10
-     - 0.10
-   * - Tails and replica tail
-     - 3 and 1
-     - 0.50
-     - 1.22
-     - 0.20
-     - 0.28
-   * - Ladder and replica switches
-     - 7
-     - 0
-     - 0.00
-     - 0.20
-     - 0.19
-   * - rppd of the core
-     -
-     - 0.20
-     - 0.22
-     - 0.20
-     - 0.19
-   * - vga_bias (VGON hold)
-     -
-     - 0
-     - 0.00
-     - 0.35
-     - 0.75
-   * - vga_cmota, vga_buf
-     -
-     - 0.40
-     - 0.43
-     - 0.05
-     - 0.01
-   * - Root sum of squares
-     -
-     - 1.54
-     - 2.65
-     - 0.72
-     - 1.18
-
-The whole circuit gives 2.28 mV and 1.20 % in the sign-off run; the same circuit netlisted with other instance names, and so other draws, gave 2.82 mV and 1.19 %, which shows the spread of a 40-sample figure. The budget does not
-close, and the split shows where. The main units take more than half of the offset budget,
-because the correction cancels their Vbe but not their share of the emitter current against
-the sense units. The diodes and converters enter one for one and would need about 15 and 26 units
-a side to fit. Eight diodes a side at half the pair's density stopped the operating point in 33 of 40
-samples (doc/failures.rst, 5.1). Mp and the tails enter through their length draw, which longer
-devices would cut, at the cost of drain capacitance on Y and E.
-
-The gain column does not close either. The VGON hold's reference switch was widened four times,
-its drop raised from 30 mV to 60 mV, its feeds lengthened and its emitter copy doubled, which
-brought vga_bias's share from 1.05 % to 0.75 %. It is still the largest group, because the main
-switches are 60 % of their branches. The sense share moves the gain through (1 - f) and takes
-0.60 %.
-
-3. Bandwidth at slow_hot
-========================
-
-The list below gives the contributions to the code-7 bandwidth. Without the correction (replica
-ladder opened) the whole amplifier reaches 10.0 GHz at code 7 at typical with 0.6 dB of peaking
-and 5.0 dB at code 0, because the uncorrected pair's emitter node and the tail drains peak. The
-collector pole (Rc of 150 ohm with about 110 fF) and the input pole (50 ohm with sixteen units a
-side) alone would give about 7 GHz, so that peaking carries part of the uncorrected figure.
-
-- Correction loop: unity-gain frequency 5 to 7 GHz at typical and 2 to 4 GHz at slow_hot, DC
-  loop gain about 11 dB at typical and 4 dB at slow_hot (stb, converter probe). Mp sits in triode
-  at typical too (0.48 V of Vsd against 0.62 V of Vdsat).
-- Correction share of the code-7 gain: 2 Vt / I0 + 2 re against Re(7), 25 to 30 %. Above the
-  loop's unity-gain frequency that share is lost.
-
-The 6.5 GHz that the budget asks at slow_hot needs a loop unity-gain frequency near 15 GHz there.
-With the hv NMOS replica tail in the loop (about 5 mS at 1 mA) and 100 fF or more at Y, the loop
-stays at a few GHz. The schematic reaches 4.71 GHz at slow_hot. The drawn core adds about
-45 fF on Y and 30 fF on CP and CN, and the extracted amplifier reaches 3.8 GHz there.
-
-4. Code-7 gain error hot and cold
+5. Code-7 gain error hot and cold
 =================================
 
-The list below gives the mechanisms that move the code-7 gain away from the trimmed typical
-value.
+The gain with a correction of strength k is 2 (1 - f) Rc / (Re + (1 - k) r'), with
+r' = 2 (Vt / I0 + re) the pair's own incremental dVbe per unit of branch current difference. Its
+sensitivity to k is k r' / (Re + (1 - k) r'), 0.42 at typical and 0.54 at slow_hot at code 7 with
+the landed circuit, not the 0.28 share that the first budget used. A 1 % change of the loop
+fraction therefore moves code 7 by about 0.05 dB at slow_hot.
 
-- Replica switch on-resistance. The replica ladder sits at VCC less two Vbe, the main ladder at
-  the input less one Vbe, and only the main switches' gate rail is held. The replica switches
-  are about 70 % of their branch, so their on-resistance carries the supply, the temperature
-  (two Vbe against one) and the input common mode into the correction. Code 7 comes out 0.70 dB
-  low at fast (2.625 V, 85 C, replica switch Vgs 0.99 V against 1.33 V on the main switches),
-  1.4 dB low at slow_hot, and moves 0.69 dB between 1.50 and 1.60 V in at typical.
-- Converter loop gain. T/(1 + T) is 0.78 at typical and about 0.63 at slow and slow_hot. Slow is
-  only 0.13 dB low with that loop gain, because the two mechanisms partly cancel there. With the
-  replica switch gates held at their own common mode (a behavioural aid in a scratch netlist,
-  doc/failures.rst 5.7) code 7 spreads from 12.75 dB at slow_hot to 15.52 dB at fast_cold, so
-  the loop gain is the larger part once the replica switches are held.
-- Tail ratio. Mt sits at E and Mr at EC, so the finger ratio moves from 2.86 at fast to 3.00 at
-  slow, about 0.05 dB.
+On the landed circuit the hot loss came from the loop fraction (0.74 at typical falling to 0.55,
+differential) and from r' (+31 % at slow_hot), together 1.1 to 1.3 dB of the 1.41 dB; the
+replica switches gave the rest at the other corners. The npn loop removes both terms at their
+cause. The loop source is out of triode at 2.375 V, so the differential loop gain stays between
+LOOP_RANGE over the corners, and the replica switches are 5 % of their branch, so their Vgs at
+EC, which the VGON hold does not set, hardly enters the replica's value. What remains is the
+loop fraction's own spread and the finger-to-replica ratio (Vce at E against EC), which leave
+code 7 between GAIN7_RANGE over the five corners.
 
-The budget for the hot and cold gain error was 0.1 dB. It is not met. A gate rail of their own
-for the replica switches, held at the replica's common mode, fixes the first mechanism only
-after a converter loop that keeps its gain at 2.375 V and slow process fixes the second.
-
-5. Power
+6. Power
 ========
 
-The whole amplifier takes 48.0 mW at typical, code 7, signal applied (pwr bench), against
-44.3 mW before the rebuild and the specification's 55 mW. The additions are 1 mA in the gate
-drivers (1.5 mA a side instead of 1.0 mA) and about 0.6 mA in the VGON hold.
+The whole amplifier takes COMMITTED_PWR at typical, code 7, signal applied (pwr bench), against
+48.0 mW with the landed correction and the specification's 55 mW. The loop source carries
+2.2 mA a side (1.2 mA of replica and 1 mA of EC sink), against 1.0 mA before.
 
-6. Runs
+7. Runs
 =======
 
-The figures above come from the schematic and these runs, all on 2026-12-20:
+The figures above come from these runs on 2026-12-21:
 
-- group split: ``signoff sim signoff/drystep.toml mm --corner typ --samples 40`` in ten copies of
-  the project, each with ``mm_ok=0`` on every instance outside the group;
-- coefficients: nominal operating points at code 7 with one group moved, ngspice on the netlist;
-- whole circuit: ``signoff run signoff/drystep.toml`` on the committed circuit;
-- correction off: the ac bench with the replica ladder opened, typical corner;
-- extracted: ``signoff sim signoff/core.toml ac --corner slow_hot`` on the drawn core.
+- ceilings: ``signoff sim signoff/drystep.toml ac --corner slow_hot`` with and without
+  ``--schematic`` on the landed circuit, the replica ladder's rppd removed from the run folder's
+  netlist, ngspice run again there, and the stage responses measured at code 7;
+- candidates: the same ac, stb (``--corner slow_hot`` and ``fast_cold``), mm (``--corner typ
+  --samples 40``), pwr and trough (``benches/design/design.toml``, ``--corner slow``) benches on
+  each candidate's netlist in a scratch copy, schematic;
+- group split: mm at typ with 40 samples in a scratch copy, with ``mm_ok=0`` on every instance
+  outside the group;
+- committed circuit: ``signoff sim signoff/drystep.toml ac dc mm stb pwr op tran startup model
+  --schematic`` and the sign-off runs named in the README.

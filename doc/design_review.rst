@@ -12,11 +12,12 @@ drystep-vga design review
 The plan was reviewed before design by reading it against the specification and the kit's model
 files, with hand calculation only. A second reading of the plan added four cases (R1 to R4), a
 reading of the first circuit cases 9 to 15, a review of the correction budget cases B1 to
-B10, and a reading of the model's fit against the transistor runs cases M1 to M5. This
-table keeps each failing case, its severity, what the design does about it and the run that shows
-it. "Schematic" runs are the sign-off benches of ``signoff/drystep.toml`` on the transistor-level
-schematic at the five corners; the run named in the last column is the one whose figures are
-quoted in the README.
+B10, a reading of the model's fit against the transistor runs cases M1 to M5, and a review of the
+rebuilt correction and the drawn core cases 16 to 22. This table keeps each failing case, its
+severity, what the design does about it and the run that shows it. The sign-off benches of
+``signoff/drystep.toml`` run on the whole amplifier with the drawn core extracted; "schematic"
+figures come from the same benches with ``--schematic``. The run named in the last column is the
+one whose figures are quoted in the README.
 
 2. Findings
 ===========
@@ -346,7 +347,82 @@ together, were read against each other. The cases below came out of that reading
      - Kept: the pair then stands for a single pole, and the datasheet gives q with fn.
      - 
 
-6. Runs
+6. Review of the rebuilt correction and the drawn core
+=====================================================
+
+The rebuilt correction and the drawn core were read as netlists, operating points at code 7 and
+1.50 V in at four corners, the converter-loop probe and the extracted runs, and the diagnosis was
+checked by hand from the same material. Two cases were run on the landed circuit: the correction
+opened (replica ladder removed) and the core configuration with only the drawn cell listed. The
+cases and what was done about them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The correction's speed is its closed-loop bandwidth at Y, a gm_r / (2 pi C_Y) once the
+       loop gain is high: 3.5 GHz schematic and 2.4 GHz extracted at slow_hot with the hv NMOS
+       replica tail, and 45 % of it came from the triode conductance of the loop source.
+     - blocks bandwidth, function
+     - The loop's transconductor is now four npn13G2 replica units (0.3 mA each, 0.1 V emitter
+       drop bypassed above 1 GHz from code 2 up), with the loop source in saturation at
+       2.375 V. Code 7 at slow_hot went from 4.71 to CASE16_SCH on the schematic and from 3.72
+       to CASE16_EXT extracted. The 15 GHz correction and 26 dB of loop gain were not reached:
+       the differential probe reads CASE16_DM at code 7, slow_hot, because the fingers feed the
+       sensed branch current back (failures 8.4).
+     - stb (converter_dm_*, converter_cm_*), ac at slow_hot
+   * - 17
+     - The tail current was set by the loop source in triode, 1.77 mA a side at slow_hot and
+       2.61 mA at fast_cold.
+     - blocks gain_code, bandwidth
+     - The static tail share comes from the reference on NT (Mt, Mk) and the fingers carry
+       2.4 mA set by the loop source, a PMOS in saturation on the reference's PB.
+     - op at slow_hot and fast_cold; trough
+   * - 18
+     - The hot code-7 loss was put on the wrong cause; the gain's sensitivity to the correction
+       strength is k r' / (Re + (1 - k) r'), 0.42 at typ and 0.54 at slow_hot.
+     - misleads gain_code
+     - The hot and cold section of the budget (section 5) and failures 6.1 were redone with
+       that sensitivity. Gain error at the five corners is now CASE18_ERR (1.41 dB before).
+     - ac at the five corners, both supply and input ends
+   * - 19
+     - The bandwidth ceiling left little for the correction: 9.08 GHz schematic with the
+       correction opened, and the drawn core's collector node near 6.6 GHz.
+     - blocks core_bandwidth
+     - A three-pole budget with measured ceilings (budget, section 2). CP and CN wiring went
+       from 31 to 35 fF to 22 fF, Y from 35 to 43 fF to CASE19_Y. The pair-current lever was
+       tried at 1.2 times (54.6 mW, 6.07 GHz at slow_hot) and not kept.
+     - ac with the replica ladder opened, schematic and extracted; make layout-wiring
+   * - 20
+     - The converter probe broke side 1 only, so it measured neither the differential nor the
+       common-mode loop.
+     - misleads converter_phase_margin
+     - Both sides are broken together at GR, with differential and common-mode injection apart;
+       converter_pm_deg is the smaller margin of the two modes at codes 0 and 7.
+     - stb (converter_dm_pm_deg, converter_cm_pm_deg)
+   * - 21
+     - core_gain_step stood as a tool: row, but signoff judges the extracted rows when the core
+       configuration lists only the drawn cell.
+     - a false tool: row
+     - signoff/core.toml lists vga_core alone; its deck benches/core/ac.sp includes the other
+       cells' subcircuits, written by make subckt. The tool: row is gone, and the extracted rows
+       are judged as such.
+     - signoff run signoff/core.toml
+   * - 22
+     - signoff/drystep.toml simulated the schematic core although the core is drawn.
+     - a sign-off that does not see the drawn core
+     - vga_core has its layout key with parasitics = "c" in signoff/drystep.toml, so every
+       locked row runs with the extracted core. vga_wires holds only wiring between the cells,
+       none inside the core, so it stays. The planted circuit faults rebuild the layout too.
+     - signoff run signoff/drystep.toml
+
+7. Runs
 =======
 
 The crossings that the specification asks for before the corners close run as ``make

@@ -114,6 +114,14 @@ proc measure {script} {
     return $result
 }
 
+# Pins that a script run dry would give
+proc dry_pins {script} {
+    set mark [llength $::pins]
+    set ::gathered {}
+    measure "uplevel 1 [list $script]; set ::gathered \[lrange \$::pins $mark end\]"
+    return $::gathered
+}
+
 # Pins {net x y dir}: a Metal2 strap leaves (x, y) upward (1) or downward (-1)
 set pins {}
 proc pin {net x y dir} { lappend ::pins [list $net [grid $x] [grid $y] $dir] }
@@ -344,6 +352,36 @@ proc clear {rows r n a b} {
     return 1
 }
 
+# Nets of a channel's pins in name order, each after the nets whose tracks must lie under it
+# (below), and the nets left over when straps cross both ways
+proc stacking {pins} {
+    set below {}
+    foreach p $pins { dict set below [lindex $p 0] {} }
+    foreach p $pins {
+        lassign $p n x - dir
+        if {$dir > 0} continue
+        foreach q $pins {
+            lassign $q m xq - dq
+            if {$dq < 0 || $m eq $n || abs($xq - $x) >= 0.65} continue
+            if {$m ni [dict get $below $n]} { dict lappend below $n $m }
+        }
+    }
+    set order {}
+    set left [lsort [dict keys $below]]
+    while {[llength $left]} {
+        set ready ""
+        foreach n $left {
+            set wait 0
+            foreach m [dict get $below $n] { if {$m ni $order} { set wait 1 } }
+            if {!$wait} { set ready $n; break }
+        }
+        if {$ready eq ""} break
+        lappend order $ready
+        set left [lsearch -all -inline -not -exact $left $ready]
+    }
+    return [list $order $below $left]
+}
+
 # Tracks of a channel packed left to right: {net {y x1 x2}}, and the height used.
 # A strap coming down from the row above must not meet one going up from the row below,
 # so a net with a down pin over another net's up pin takes a higher track.
@@ -356,32 +394,8 @@ proc pack {c {trunks ""}} {
         if {[dict exists $spans $n]} { lassign [dict get $spans $n] sa sb; set a [expr {min($a, $sa)}]; set b [expr {max($b, $sb)}] }
         dict set spans $n [list $a $b]
     }
-    # vertical constraints: below(n) holds the nets whose tracks must lie under n's
-    set below {}
-    foreach n [dict keys $spans] { dict set below $n {} }
-    foreach p $::chanpins($c) {
-        lassign $p n x - dir
-        if {$dir > 0} continue
-        foreach q $::chanpins($c) {
-            lassign $q m xq - dq
-            if {$dq < 0 || $m eq $n || abs($xq - $x) >= 0.65} continue
-            if {$m ni [dict get $below $n]} { dict lappend below $n $m }
-        }
-    }
-    # nets in name order, each after the nets it must stand over
-    set order {}
-    set left [lsort [dict keys $spans]]
-    while {[llength $left]} {
-        set ready ""
-        foreach n $left {
-            set wait 0
-            foreach m [dict get $below $n] { if {$m ni $order} { set wait 1 } }
-            if {!$wait} { set ready $n; break }
-        }
-        if {$ready eq ""} { error "channel $c: crossing straps of [join $left {, }] need a dogleg" }
-        lappend order $ready
-        set left [lsearch -all -inline -not -exact $left $ready]
-    }
+    lassign [stacking $::chanpins($c)] order below left
+    if {[llength $left]} { error "channel $c: crossing straps of [join $left {, }] need a dogleg" }
     set rows {}
     set tracks {}
     foreach n $order {
@@ -726,7 +740,16 @@ proc build {} {
     # bias MOS, feeds and the zero capacitors
     set misc [concat [members Mpb] [members Mnb] [members Mtp] [members Mtb] [members Rfd] [members Mf] \
         [concat {*}[lmap s {1 2} { concat [sided Cz $s] [sided Mz $s] }]]]
-    handed k2 m { row $misc [expr {max(0, $::width - 2 - [measure { row $misc 0 0 }])}] $y }
+    # The row stands at the right edge, moved left until no strap of it crosses one coming
+    # down from the loop row over channel m, which the channel could not route.
+    set loop_pins [lmap p [dry_pins { halves $lower $axis 0 $loop_down }] { if {[lindex $p 3] > 0} continue; set p }]
+    set xmisc [expr {max(0, $::width - 2 - [measure { row $misc 0 0 }])}]
+    for {set i 0} {$i < 400} {incr i} {
+        set x [expr {max(0, $xmisc - 0.1 * $i)}]
+        set up [lmap p [dry_pins { row $misc $x 0 }] { if {[lindex $p 3] < 0} continue; set p }]
+        if {![llength [lindex [stacking [concat $up $loop_pins]] 2]]} break
+    }
+    handed k2 m { row $misc $x $y }
     set y [channel m [expr {$y + [row_height $misc]}]]
 
     # loop rows
@@ -770,12 +793,15 @@ proc build {} {
 }
 
 # ---- routing ---------------------------------------------------------------------------
-# Metal4 of trunks and stacks: a trunk keeps 0.4 um from any other, 1.2 um where either is quiet
+# Metal4 of trunks and stacks: a trunk keeps 0.4 um from any other, 1.2 um where either is
+# quiet, and 5 um from its differential partner's, which would otherwise run beside it the
+# whole way between the same channels
 set m4 {}
-proc free {x w y1 y2 {quiet 0}} {
+proc free {x w y1 y2 {net ""}} {
+    set quiet [expr {$net in $::quiet}]
     foreach r $::m4 {
-        lassign $r a b c d q
-        set g [expr {$quiet || $q eq "quiet" ? 1.2 : 0.4}]
+        lassign $r a b c d q m
+        set g [expr {$m ne "" && $m eq [partner $net] ? 5.0 : ($quiet || $q eq "quiet" ? 1.2 : 0.4)}]
         if {$x + $w / 2 + $g > $a && $x - $w / 2 - $g < $b && $y2 + 0.4 > $c && $y1 - 0.4 < $d} { return 0 }
     }
     return 1
@@ -808,11 +834,11 @@ proc trunks {} {
             set mid [lindex $xs [expr {[llength $xs] / 2}]]
             for {set i 0} {$i < 2000} {incr i} {
                 set x [expr {$mid + ($i % 2 ? 1 : -1) * ($i / 2) * 0.1}]
-                if {[free $x $w $y1 $y2 [expr {$n in $::quiet}]]} break
+                if {[free $x $w $y1 $y2 $n]} break
             }
         }
         set x [grid $x]
-        lappend ::m4 [list [expr {$x - $w / 2}] [expr {$x + $w / 2}] $y1 $y2 [expr {$n in $::quiet ? "quiet" : ""}]]
+        lappend ::m4 [list [expr {$x - $w / 2}] [expr {$x + $w / 2}] $y1 $y2 [expr {$n in $::quiet ? "quiet" : ""}] $n]
         dict set out $n [list $x $chans]
     }
     return $out

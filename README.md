@@ -10,9 +10,11 @@ The gain stage is an emitter-degenerated npn13G2 pair with parallel correction: 
 loss is cancelled by lowering the emitter current of the opposite branch. Four sense units of
 each side's sixteen carry a copy of the branch current into four replica diodes at the pair's
 current density, eight converter units follow the diode voltage onto a switched rppd replica of
-the degeneration ladder, and the replica current reaches the hv NMOS tails through a replica of
-one tail finger and four emitter followers on the tail gates. The correction follows the gain
-code with no headroom cost. Its budget is in `doc/correction_budget.rst`.
+the degeneration ladder, and a converter loop puts the replica current into four npn13G2 replica
+units at the converters' emitters. Eight npn13G2 correction fingers on the same base node carry
+twice that current into the pair's emitter node, beside static hv NMOS tails that take their
+share from the reference. The correction follows the gain code with no headroom cost. Its budget
+is in `doc/correction_budget.rst`.
 
 The datasheet, `doc/datasheet.rst`, is the document for a user of the IP: pins, operating
 conditions, every row of the specification with its source and run, the main curves, the
@@ -35,7 +37,7 @@ subcircuit `vga_wires` beside it.
 | Cell | Ports | Contents |
 |---|---|---|
 | vga_bias | VCC VEE IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE | cascoded mirrors from IREF; VGON replica loop on a copy of the pair's emitter common mode |
-| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 GT1 GT2 GR1 GR2 | pair (12 main and 4 sense units a side), tails, ladder and switches, replica correction, rppd loads from VTOP |
+| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 GT1 GT2 GR1 GR2 | pair (12 main and 4 sense units a side), static tails, ladder and switches, replica correction with npn fingers and replica tail, rppd loads from VTOP |
 | vga_cmota | VCC VEE INP INN CP CN NB_OTA VTOP | common-mode sense, two-path OTA, 2000 um PMOS actuator, 30 pF on VTOP |
 | vga_buf | VCC VEE CP CN OUTP OUTN VTOP NB_BUF | six npn13G2 followers a side fed from VTOP through 70 ohm, 3 mA sinks |
 | eq_in | VCC VEE INP INN IBIAS | bench load: PMOS-pair first stage of the equalizer, input common mode 0.7 to 1.0 V |
@@ -45,8 +47,9 @@ vga_bias has three ports more than the plan. INP and INN let it copy the pair's 
 mode, so that the VGON replica switch sits where the ladder switches sit over the whole input
 range. VGSENSE is the replica switch's gate, joined to VGON at the top level, so that the rail is
 sensed where the switches are and the stability bench can break the loop at a port. vga_core has
-four more for the same reason: GT1 and GT2 are the tail-gate driver outputs and GR1 and GR2 the
-replica tail gates, joined at the top level, so that the stb bench can break the converter loop.
+four more for the same reason: GT1 and GT2 are the outputs of the followers that drive the
+correction fingers, and GR1 and GR2 the bases of the replica units. They are joined at the top
+level, so that the stb bench can break the converter loop on both sides at once.
 
 ## 2. Results
 
