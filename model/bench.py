@@ -109,6 +109,10 @@ def measured_gain(measured: dict) -> float:
     return 10 ** (measured["gain_db"] / 20)
 
 
+# the model is 3 dB down at this multiple of the transistors' -3 dB frequency, or earlier
+CEILING = 2.0
+
+
 def band_edge(measured: dict) -> float:
     return min(measured["bw_ghz"] * 1e9, BAND_HZ)
 
@@ -127,7 +131,7 @@ def fit(runs: dict) -> dict:
         measured = response(frequency, source_gain, f"transistor code {code}")
         gain = measured_gain(measured) / divider
         natural_hz, quality, zero_hz = zero_pole_pair(frequency, source_gain / divider, gain,
-                                                      band_edge(measured))
+                                                      band_edge(measured), CEILING * measured["bw_ghz"] * 1e9)
 
         _, pins, _, output = runs[code]["dc"].T
         _, k3, zero = cubic(pins, output)

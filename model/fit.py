@@ -83,14 +83,16 @@ def zero_pole_pair_response(frequency: np.ndarray, gain: float, natural_hz: floa
     return pole_pair_response(frequency, gain, natural_hz, quality) * np.abs(1 + 1j * np.asarray(frequency) / zero_hz)
 
 
-def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float,
-                   upper_hz: float) -> tuple[float, float, float]:
+def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float, upper_hz: float,
+                   ceiling_hz: float | None = None) -> tuple[float, float, float]:
     """Natural frequency, quality factor and left-half-plane zero (Hz) under a known gain.
 
     The correction's loop gain rises with frequency above the emitter bypass, so the amplifier's
     response can lift below its poles, which a pole pair alone cannot follow. The search starts
     from the best pole pair with no zero in the band, and from a grid of zeros inside it; the
-    smallest largest error in dB over the points up to upper_hz wins.
+    smallest largest error in dB over the points up to upper_hz wins. A zero can hide a split
+    pole pair whose upper pole lies far out; with ceiling_hz given, the response must be 3 dB
+    down there, so that the model falls off outside the band as the transistors do.
     """
     natural_hz, quality = pole_pair(frequency, magnitude, gain, upper_hz)
     frequency, magnitude = np.asarray(frequency, dtype=float), np.asarray(magnitude, dtype=float)
@@ -102,7 +104,11 @@ def zero_pole_pair(frequency: np.ndarray, magnitude: np.ndarray, gain: float,
         # the simplex may wander far out in log space; keep exp finite there
         natural, q, zero = np.exp(np.clip(p, -50, 50))
         model = zero_pole_pair_response(frequency, gain, natural, q, zero)
-        return np.abs(20 * np.log10(model / magnitude)).max()
+        error = np.abs(20 * np.log10(model / magnitude)).max()
+        if ceiling_hz:
+            above = 20 * np.log10(zero_pole_pair_response(ceiling_hz, 1.0, natural, q, zero)) + 3
+            error += 10 * max(above, 0.0)
+        return error
 
     starts = [(np.log(natural_hz), np.log(quality), np.log(NO_ZERO * edge))]
     starts += [(np.log(natural_hz * scale), np.log(q), np.log(edge * zero))

@@ -221,3 +221,11 @@ def test_folder_garbled_table(case_dir, write_table):
     table.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         bench.read_transistor(case_dir)
+
+
+def test_ceiling_holds_the_model_down_outside_the_band():
+    magnitude = zero_pole_pair_response(FREQUENCY, 1.0, 15e9, 0.5, 4e9)
+    fit = zero_pole_pair(FREQUENCY, magnitude, 1.0, 12.5e9, ceiling_hz=150e9)
+    model = zero_pole_pair_response(FREQUENCY, 1.0, *fit)
+    assert band_error_db(FREQUENCY, magnitude, model, 12.5e9) < 0.05
+    assert 20 * np.log10(zero_pole_pair_response(150e9, 1.0, *fit)) <= -3 + 0.05
