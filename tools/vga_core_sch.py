@@ -45,9 +45,9 @@ STATIC_CURRENT = 0.3      # mA a side
 BIAS_FEED_WIDTH = 6.0     # um, PB copy into the NT diode
 
 # npn correction fingers at E and their replica at EC
-FINGER_UNITS = 8          # fingers a side, separate instances for the area draw
-REPLICA_UNITS = 4         # replica units a side; the replica ladder is FINGER/REPLICA times the main one
-UNIT_CURRENT = 0.3        # mA a unit at rest, 2.4 mA of fingers a side
+FINGER_UNITS = 6          # fingers a side, separate instances for the area draw
+REPLICA_UNITS = 3         # replica units a side; the replica ladder is FINGER/REPLICA times the main one
+UNIT_CURRENT = 0.4        # mA a unit at rest, 2.4 mA of fingers a side
 EMITTER_DROP = 0.1        # V on the shared emitter resistor, for the per-unit area draw
 BYPASS_ZERO = 1.0         # GHz, MIM across the emitter resistors from code 2 up
 BYPASS_SWITCH_WIDTH = 500.0   # um, finger bypass switch on G1; the replica's is ratio times narrower

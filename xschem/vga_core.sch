@@ -33,28 +33,28 @@ C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qs1[3:0] model=npn13G2 spiceprefix=X N
 C {sg13g2_pr/npn13G2.sym} 700 -180 0 0 {name=Qd1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.623e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.240e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.29u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.240e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.112e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.2u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.112e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.186e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.186e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.435e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=22.99u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.435e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.55u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.835e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.367e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=37.98u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.367e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.990e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=49.33u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.990e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.620e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.107e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.21u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.107e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.182e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18.02u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.182e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.431e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=23.03u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.431e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.831e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.831e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.363e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=38.07u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.363e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.985e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=49.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.985e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3140 0 0 1 {name=Qm2[11:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[3:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -67,35 +67,35 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1300 0 0 {name=Mp1 l=0.45u w=132u ng=26 m=1 
 C {sg13g2_pr/npn13G2.sym} 900 1400 0 1 {name=Qf1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 1100 2060 0 0 {name=Qr1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.175e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.273e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=67.77u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.273e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.934e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=85.21u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.934e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.834e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=108.01u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.834e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.943e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=137.96u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.943e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=177.28u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.674e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=227.87u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.674e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.226e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=295.99u ng=59 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.226e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1100 2060 0 0 {name=Qr1[2:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.174e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.268e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=67.82u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.268e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.929e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=85.29u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.929e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.830e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=108.13u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.830e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.938e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=138.15u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.938e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.225e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=177.6u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.225e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.670e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=228.4u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.670e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.221e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=297.01u ng=59 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.221e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=132u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 3460 1250 0 0 {name=Rfd2 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3480 1800 0 1 {name=Mf2 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 3240 2060 0 1 {name=Qr2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3240 2060 0 1 {name=Qr2[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2800 0 0 {name=Mi1p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3000 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=Mo1p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -717,7 +717,7 @@ T {input inverters, minimum size} 260 3240 0 0 0.2 0.2 {}
 T {output inverters on VGON: the switch gate is VGON when on} 760 3240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 2090 0 1 {name=l156 lab=RE1}
 C {lab_pin.sym} 3220 2090 0 0 {name=l157 lab=RE2}
-C {sg13g2_pr/npn13G2.sym} 400 3950 0 0 {name=Qx1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 3950 0 0 {name=Qx1[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 3920 0 1 {name=l158 lab=E1}
 C {lab_pin.sym} 380 3950 0 0 {name=l159 lab=GT1}
 C {lab_pin.sym} 420 3950 0 1 {name=l160 lab=VEE}
@@ -751,7 +751,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1180 4100 0 0 {name=Mz1 l=0.45u w=60u ng=12 m=1 m
 C {lab_pin.sym} 1160 4100 0 0 {name=l176 lab=GB2}
 C {lab_pin.sym} 1200 4100 0 1 {name=l177 lab=VEE}
 C {lab_pin.sym} 1200 4130 0 1 {name=l178 lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 2200 3950 0 0 {name=Qx2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2200 3950 0 0 {name=Qx2[5:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2220 3920 0 1 {name=l179 lab=E2}
 C {lab_pin.sym} 2180 3950 0 0 {name=l180 lab=GT2}
 C {lab_pin.sym} 2220 3950 0 1 {name=l181 lab=VEE}
