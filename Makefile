@@ -13,7 +13,7 @@ UNDRAWN   := vga_bias vga_cmota vga_buf eq_in
 SUBCKTS   := $(UNDRAWN:%=build/subckt/%.spice)
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all setup netlist subckt test signoff check bench blocks mismatch pending clean
+.PHONY: all setup netlist subckt probes test signoff check bench blocks mismatch pending clean
 
 all: setup netlist signoff
 
@@ -43,11 +43,19 @@ build/subckt/%.spice: build/netlist/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "no subcircuit $* in $<"; exit 1; }
 
+# ---- probes of the drawn core ------------------------------------------------------------
+# The op and trough benches save every npn13G2 and tail by name; the extracted core names its
+# devices itself, so its probe list is written from the extraction of the current layout.
+probes: setup netlist layout
+	@mkdir -p build/probes
+	$(SIGNOFF) extract signoff/core.toml vga_core
+	$(PYTHON) tools/op_probes.py --extracted build/extracted/vga_core.spice build/netlist build/probes/op_probes.inc
+
 # ---- tests and sign-off ------------------------------------------------------------
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist subckt layout
+signoff: setup netlist subckt layout probes
 	$(SIGNOFF) run signoff/drystep.toml
 	$(SIGNOFF) run signoff/core.toml
 
@@ -58,7 +66,7 @@ pending:
 	@cat signoff/pending
 
 # ---- design runs -----------------------------------------------------------------
-bench: setup netlist
+bench: setup netlist subckt layout probes
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER=$(CORNER); valid: $(CORNERS)"; exit 2;; esac
 	@case "$(CODE)" in 0|1|2|3|4|5|6|7) ;; *) echo "CODE=$(CODE) is outside 0..7; valid: 0 1 2 3 4 5 6 7"; exit 2;; esac
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/bench.py $(CORNER) $(CODE)
@@ -71,6 +79,6 @@ mismatch: setup netlist
 	$(SIGNOFF) sim signoff/drystep.toml mm --corner typ --samples 40
 
 clean:
-	rm -rf build/netlist build/subckt build/signoff build/bench build/layout build/crossings
+	rm -rf build/netlist build/subckt build/probes build/extracted build/signoff build/bench build/layout build/crossings
 
 include layout/layout.mk benches/crossings/crossings.mk model/model.mk

@@ -4,7 +4,7 @@
 *----------------------------------------------------------------------
 .include ../spice/vga.spice
 .include fixture.inc
-.include op_probes.inc
+.include ../build/probes/op_probes.inc
 .save v(outp) v(outn)
 .param vicm=1.55 code=0 swing=0
 * 800 mVppd at the output: the input peak is 0.4 V over the nominal gain

@@ -64,7 +64,7 @@ alterparam up=0
 foreach run 0 1
   alterparam high=$run
   reset
-  tran 50p 1.2u
+  tran 200p 1.2u
   let vcm = (v(outp) + v(outn)) / 2
   let vdiff = v(outp) - v(outn)
   let vgon = v(xdut.vgon)

@@ -127,7 +127,15 @@ foreach c 0 7
     meas ac cv_ugf when loopmag=1 fall=1
     meas ac cv_phase find loopphase at=cv_ugf
     meas ac cv_dc find loopmag at=1e5
-    let cvpm = 180 + cv_phase
+    * the continuous phase can come round a notch a turn high; the margin takes it in (-360, 0]
+    let wrapped = cv_phase
+    while wrapped > 0
+      let wrapped = wrapped - 360
+    end
+    while wrapped <= -360
+      let wrapped = wrapped + 360
+    end
+    let cvpm = 180 + wrapped
     let cvdb = db(cv_dc)
     let cvshare = cv_dc / (1 + cv_dc)
     echo "converter_{$mode}_pm_deg = $&cvpm"

@@ -19,14 +19,17 @@ capacitors.
 The gain stage is an emitter-degenerated npn13G2 pair with a tapped rppd degeneration ladder.
 Its gain loss, the share of the signal that the emitter resistance of the transistors takes, is
 cancelled by parallel correction. Sense units beside the pair copy each branch's current into
-replica diodes, converters follow the diode voltage onto a switched replica of the ladder, and
-the replica current lowers the emitter current of the opposite branch through the tails. The
+replica diodes, converters follow the diode voltage onto a switched replica of the ladder, and a
+converter loop puts the replica current into npn13G2 replica units. npn13G2 correction fingers
+beside them carry twice that current into the pair's emitters, which lowers the emitter current
+of the opposite branch, while static hv NMOS tails take their share from the reference. The
 replica switches follow the gain word, so the correction is right at every code and costs no
 headroom in the collectors.
 
-Every figure in this datasheet says where it comes from. "Schematic" is the transistor-level
-schematic of every cell with estimated wire loads. "Extracted" is the whole amplifier with the
-drawn vga_core extracted (capacitance only) and the other cells from their schematics. "Model"
+Every figure in this datasheet says where it comes from. "Extracted" is the whole amplifier with
+the drawn vga_core extracted (capacitance only) and the other cells from their schematics, with
+estimated loads for the wiring between the cells; every sign-off bench runs this way.
+"Schematic" is the same amplifier with vga_core from its schematic. "Model"
 is the Verilog-A model of section 7, fitted to the schematic at the same corner. The runs are
 named in section 10.
 
@@ -60,10 +63,12 @@ with wires and with its unit groups as arrayed instances. The top level ``vga`` 
        loop holds the on-resistance of a copy of the ladder switch, at the pair's emitter common
        mode, by setting the switch gate rail VGON.
    * - vga_core
-     - The degenerated pair (twelve main and four sense units a side), three tail fingers a
-       side, the seven-tap ladder with its switches and drivers, the correction (four replica
-       diodes, eight converters, the switched replica ladder, the converter loop and four gate
-       followers a side) and the 150 ohm rppd collector loads from VTOP.
+     - The degenerated pair (twelve main and four sense units a side), four static hv NMOS tails
+       a side on a reference gate, the seven-tap ladder with its switches and drivers, the
+       correction (four replica diodes, eight converters, the switched replica ladder, the
+       converter loop with three npn13G2 replica units, four followers and six npn13G2
+       correction fingers a side, with their emitter resistors and code-switched bypass) and the
+       150 ohm rppd collector loads from VTOP.
    * - vga_cmota
      - Senses the input common mode and the collector common mode, and sets VTOP through a
        two-path OTA and a PMOS actuator, so that the collectors sit a fixed drop below VTOP at
@@ -358,12 +363,16 @@ modelled. At each code the model is
     v    = V(INP, INN) + vos
     u    = gain * (v + k3 * v^3)
     x''/w0^2 + x'/(w0 q) + x = u,     w0 = 2 pi fn
-    V(OUTP) = vocm + x/2,  V(OUTN) = vocm - x/2   (through rout each)
+    z    = x + x'/wz,                 wz = 2 pi fz
+    V(OUTP) = vocm + z/2,  V(OUTN) = vocm - z/2   (through rout each)
     I(INP, INN) = V(INP, INN) / rin
 
 with the parameters of the table below, one set a code. The poles are ddt terms on two
 internal nodes, because OpenVAF builds the event functions (transition, absdelay) wrongly. A
-quality factor below 0.5 is a pair of real poles.
+quality factor below 0.5 is a pair of real poles. The zero follows the correction, whose loop
+transconductor is bypassed above 1 GHz from code 2 up and whose compensation is switched at codes
+0 and 1, so the low codes lift by a few tenths of a dB below their poles; where a code has no
+such lift the fit puts fz far above the band.
 
 .. list-table::
    :header-rows: 1
@@ -375,10 +384,11 @@ quality factor below 0.5 is a pair of real poles.
    * - gainK
      - V/V
      - transistor ac run, gain at 100 MHz from the source, divided by rinK / (rinK + 100 ohm)
-   * - fnK, qK
-     - Hz, none
-     - the same ac run: the pole pair with the smallest largest dB error up to the code's
-       -3 dB frequency or 12.5 GHz, whichever is lower
+   * - fnK, qK, fzK
+     - Hz, none, Hz
+     - the same ac run: the pole pair and zero with the smallest largest dB error up to the
+       code's -3 dB frequency or 12.5 GHz, whichever is lower, with the model 3 dB down at
+       twice the code's -3 dB frequency
    * - k3_K
      - 1/V^2
      - transistor dc transfer: least-squares fit of v + k3 v^3 over the 800 mVppd window

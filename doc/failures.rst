@@ -279,12 +279,12 @@ the rail can close gain_code.
 
 6. Rows still missed after three attempts
 =========================================
-The rows below have three or more recorded attempts (5.6) and are still missed on the schematic.
-For each, the analysis gives the bound that the circuit as built runs into and what it would
-take to move it. The analysis covers this topology: an hv NMOS replica tail closing the
-converter loop, the replica ladder at VCC less two Vbe, and a 2.375 V supply at slow process. It
-does not show the rows out of reach for every circuit of parallel correction, and no circuit
-outside this topology was tried.
+The rows below have three or more recorded attempts (5.6 and 8.8). Sections 6.1 to 6.4 give the
+bound that the hv NMOS loop runs into, and what moved it; section 8 covers the npn loop that
+replaced it, which closed gain_code and the schematic bandwidth. Two topologies of parallel
+correction were tried beside it (the high-gain npn loop and the ratio-defined loop of 8.5). No
+topology outside the replica-diode family was tried, so the analysis does not show any row out
+of reach for every circuit of parallel correction.
 
 6.1 gain_code (best 1.26 dB, slow_hot)
 --------------------------------------
@@ -430,3 +430,66 @@ samples lost their operating point in vga_bias (offset 2.00 mV and gain 1.34 % o
 converged). A stronger correction (replica switches one and two times wider) cut code 7 to 5.1
 and 3.6 GHz at slow_hot without removing the hot loss, and 28 fF on Y needed for 57 degrees of
 common-mode margin took 0.4 GHz. The path was dropped for the high-gain loop of 8.1.
+
+8.6 Eight fingers close the converter margin
+--------------------------------------------
+Splitting the fingers and replica into eight and four units a side at 0.3 mA met the bandwidth
+on the schematic (6.24 GHz at slow_hot) but left 51 to 54 degrees of differential margin at
+code 7 at every corner, from the larger capacitance at GT. More follower current (1.5 mA) did not
+help (49.8 degrees at fast_cold). Fix: six fingers and three replica units at 0.4 mA, which gave
+56.2 degrees worst (fast_cold) and 6.10 GHz at slow_hot.
+
+8.7 Operating point lost at fast in the probe bench
+---------------------------------------------------
+With the npn correction, the stb bench's operating point failed at fast (gmin and source stepping
+both failed, NaN in vga_bias's cascode), although every other bench converged there. Fix: 1 Tohm
+from every node to ground (``rshunt=1e12`` in the decks' options), which moves no figure by a
+measurable amount and let the point converge.
+
+8.8 Attempts on the open rows with the npn loop
+-----------------------------------------------
+The table below adds the attempts of this section to those of 5.6, schematic, worst corner.
+Attempt 5 is the high-gain npn loop as first cut (8.1), attempt 6 the ratio-defined loop (8.5),
+attempt 7 the second sizing of 5 (correction budget, section 3), attempt 8 eight fingers (8.6)
+and attempt 9 the committed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Row
+     - Attempt 5
+     - Attempt 6
+     - Attempt 7
+     - Attempt 8
+     - Attempt 9
+   * - offset (mV)
+     - 3.76
+     - 2.00 (31 of 40)
+     - 2.15
+     - 3.01
+     - 3.72
+   * - gain_mismatch (%)
+     - 1.13
+     - 1.34 (31 of 40)
+     - 0.96
+     - 1.04
+     - 1.08
+   * - bandwidth (GHz, slow_hot)
+     - 5.87
+     - 6.63
+     - 5.67
+     - 6.24
+     - 6.10
+   * - gain_code (dB)
+     - 0.24
+     - 0.68
+     - 0.48
+     - 0.24
+     - 0.24
+
+The npn loop closes gain_code and bandwidth on the schematic and trades offset for them: with
+the loop fraction near one, every voltage error of the sense chain before the replica ladder
+reaches the input one for one (failures 6.4), and the loop source's mismatch lands in the
+finger current. Attempt 7 shows that more diodes and converters and a larger emitter drop bring
+offset to 2.15 mV and gain mismatch under 1 %, at the cost of the hot gain.

@@ -83,7 +83,8 @@ def device_figures(vectors: dict[str, np.ndarray], source: str, table: dict | No
     for device, pair in tails.items():
         if set(pair) != {"vds", "vdss"}:
             raise MeasureError(f"{source}: {device} lacks vds or vdss")
-        margin = min(margin, (float((pair["vds"] - pair["vdss"]).min()), device))
+        # extraction may name the source as drain; the device is symmetric, so |vds| counts
+        margin = min(margin, (float((np.abs(pair["vds"]) - pair["vdss"]).min()), device))
     return highest, lowest, margin
 
 

@@ -11,9 +11,9 @@ comma          := ,
 empty          :=
 space          := $(empty) $(empty)
 
-.PHONY: model-check model-pam4 model-linearity plots
+.PHONY: model-check model-pam4 model-linearity schematic plots
 
-model-check: setup netlist
+model-check: setup netlist probes
 	@for corner in $(MODEL_CORNERS); do case " $(CORNERS) " in *" $$corner "*) ;; \
 	  *) echo "unknown CORNER=$$corner; valid: $(CORNERS) all"; exit 2;; esac; done
 	@$(SIGNOFF) sim signoff/drystep.toml model --corner $(subst $(space),$(comma),$(strip $(MODEL_CORNERS))) \
@@ -45,6 +45,11 @@ model-pam4: setup
 model-linearity: setup
 	$(call model_record,linearity)
 
-# datasheet plots into doc/plots
+# schematic figures of the datasheet: the sign-off benches with vga_core from its schematic; op
+# saves the extracted core's devices by name, so it runs in the sign-off only
+schematic: setup netlist subckt probes
+	$(SIGNOFF) sim signoff/drystep.toml ac dc mm stb pwr tran startup --schematic --out build/signoff/schematic
+
+# datasheet plots into doc/plots, from make signoff, make schematic and make model-pam4
 plots: setup
 	$(PYTHON) tools/plots.py

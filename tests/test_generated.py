@@ -27,13 +27,46 @@ def test_core_sizes_are_current(case_dir):
     assert sized.read_text() == (ROOT / "xschem" / "vga_core.sch").read_text(), "rerun tools/vga_core_sch.py"
 
 
-def test_op_probes_are_current(case_dir):
+EXTRACTED_CORE = """.subckt vga_core VCC VEE INP INN CP CN VTOP NB_CORE VGON G0 G1 G2 G3 G4 G5 G6 GT1 GT2 GR1 GR2
+X0 VEE nt e1 VEE sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=4.17u l=0.5u
+X1 e2 nt VEE VEE sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=4.17u l=0.5u
+X2 ec1 nt VEE VEE sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=5u l=1u
+X3 la1 sw1 lb1 VEE sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=5u l=0.45u
+X4 CN INP e1 VEE npn13g2 nx=1
+X5 y1 s1 ec1 VEE npn13g2 nx=1
+C0 e1 VEE 1f
+.ends
+"""
+
+
+def test_extracted_probes(case_dir):
     netlists = ROOT / "build" / "netlist"
     assert (netlists / "vga_core.spice").is_file(), "build the netlists first (make netlist)"
-    fresh = case_dir / "op_probes.inc"
-    subprocess.run([sys.executable, str(ROOT / "tools" / "op_probes.py"), str(netlists), str(fresh)],
-                   check=True, cwd=ROOT)
-    assert fresh.read_text() == (ROOT / "benches" / "op_probes.inc").read_text(), "rerun tools/op_probes.py"
+    extracted = case_dir / "vga_core_extracted.spice"
+    extracted.write_text(EXTRACTED_CORE)
+    probes = case_dir / "op_probes.inc"
+    subprocess.run([sys.executable, str(ROOT / "tools" / "op_probes.py"), "--extracted", str(extracted),
+                    str(netlists), str(probes)], check=True, cwd=ROOT)
+    text = probes.read_text()
+
+    # the core's devices by their extracted names, tails by their nets in either order
+    assert ".save @q.xdut.xcore.x4.qnpn13g2[vbe] @q.xdut.xcore.x4.qnpn13g2[vbc]" in text
+    assert "@q.xdut.xcore.x5.qnpn13g2[vbe]" in text
+    assert "@n.xdut.xcore.x0.nsg13_hv_nmos[vds]" in text and "@n.xdut.xcore.x1.nsg13_hv_nmos[vds]" in text
+    assert "xcore.x2." not in text and "xcore.x3." not in text
+
+    # no schematic name of the core, and the other cells' npn13G2 stay
+    assert "xcore.xq" not in text and "xcore.xmt" not in text
+    assert "@q.xdut.xbuf." in text and "@q.xdut.xbias." in text
+
+
+def test_extracted_probes_without_a_core_fail(case_dir):
+    extracted = case_dir / "other.spice"
+    extracted.write_text(".subckt other A B\nR1 A B 1k\n.ends\n")
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "op_probes.py"), "--extracted", str(extracted),
+                          str(ROOT / "build" / "netlist"), str(case_dir / "out.inc")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and "no subcircuit vga_core" in run.stderr
 
 
 def instances(text, names):

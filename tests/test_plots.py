@@ -31,14 +31,14 @@ def test_missing_folder_is_named_and_nothing_written(case_dir, monkeypatch, caps
     plots = load_plots()
     monkeypatch.setattr(plots, "ROOT", case_dir)
     monkeypatch.setattr(plots, "OUT", case_dir / "out")
-    (case_dir / "signoff" / "core").mkdir(parents=True)
-    needed = [case_dir / "signoff" / "core" / "spec" / "ac" / corner for corner in plots.CORNERS]
+    (case_dir / "signoff" / "drystep").mkdir(parents=True)
+    needed = [case_dir / "signoff" / "drystep" / "spec" / "ac" / corner for corner in plots.CORNERS]
     monkeypatch.setattr(plots, "PLOTS", {"gain_error": (None, needed), "gain_response": (None, needed)})
 
     assert plots.main([]) == 1
     message = capsys.readouterr().err
-    assert "signoff/core/spec (for gain_error, gain_response)" in message
-    assert message.count("signoff/core/spec") == 1
+    assert "signoff/drystep/spec (for gain_error, gain_response)" in message
+    assert message.count("signoff/drystep/spec") == 1
     assert not (case_dir / "out").exists()
 
 

@@ -123,3 +123,12 @@ def test_table_of_every_device(case_dir):
     rows = {line.split()[0]: line.split()[1:] for line in (case_dir / "vce_table.txt").read_text().splitlines()[1:]}
     assert [float(value) for value in rows[PAIR]] == pytest.approx([0.7, 1.3])
     assert [float(value) for value in rows[FOLLOWER]] == pytest.approx([1.1, 1.25])
+
+
+def test_tail_named_source_first_keeps_its_margin(case_dir):
+    def swapped(code):
+        vectors = record(1.0, 1.2, (0.30, 0.25))
+        vectors[f"@{TAIL_B}[vds]"] = -vectors[f"@{TAIL_B}[vds]"]
+        return vectors
+    fill(case_dir, swapped, lambda code: record(1.0, 1.2, (0.30, 0.25)))
+    assert dict(measure(case_dir))["tail_margin_v"] == pytest.approx(0.25, abs=1e-6)

@@ -26,8 +26,8 @@ from model.records import SEED, SPACING_V, SYMBOLS, UI_S, long_eye  # noqa: E402
 import pam4  # noqa: E402
 
 BUILD         = ROOT / "build"
-SCHEMATIC     = BUILD / "signoff" / "drystep"
-CORE          = BUILD / "signoff" / "core"
+SCHEMATIC     = BUILD / "signoff" / "schematic"
+CORE          = BUILD / "signoff" / "drystep"
 MODEL         = BUILD / "model" / "pam4"
 SYMBOL_FILE   = ROOT / "benches" / "pam4_symbols.txt"
 OUT           = ROOT / "doc" / "plots"
@@ -48,9 +48,11 @@ plt.rcParams.update({"font.size": 9, "axes.titlesize": 10, "legend.fontsize": 8,
 
 # ---- sources and dates ------------------------------------------------------------------------
 def signoff_source(run: Path) -> str:
-    label = {SCHEMATIC: "schematic", CORE: "extracted core"}[run]
+    if run == SCHEMATIC:
+        stamp = datetime.fromtimestamp((run / "spec").stat().st_mtime, timezone.utc)
+        return f"schematic, make schematic (signoff sim --schematic), {stamp:%Y-%m-%d}"
     stamp = datetime.fromtimestamp((run / "report.json").stat().st_mtime, timezone.utc)
-    return f"{label}, signoff run signoff/{run.name}.toml, {stamp:%Y-%m-%d}"
+    return f"extracted core, signoff run signoff/{run.name}.toml, {stamp:%Y-%m-%d}"
 
 
 def model_source() -> str:
@@ -201,12 +203,12 @@ def eye_transistor() -> None:
     symbols = read_symbols(SYMBOL_FILE)
     records = []
     for code in EYE_CODES:
-        time, wave = read_wave(SCHEMATIC / "spec" / "tran" / "typ" / f"tran_code{code}.txt")
+        time, wave = read_wave(CORE / "spec" / "tran" / "typ" / f"tran_code{code}.txt")
         found = eye(time, wave, symbols, UI_S, SPACING_V, TRAN_SKIP_S)
         centre = found["delay_symbols"] * UI_S + found["eye_phase_ps"] * 1e-12
         records.append((code, time, wave, centre, found["eye_pct"]))
     eye_figure("eye_transistor", f"PAM4 eye at 12.5 GBd, transistors, typ, {symbols.size} symbols",
-               records, TRAN_SKIP_S, True, signoff_source(SCHEMATIC))
+               records, TRAN_SKIP_S, True, signoff_source(CORE))
 
 
 def eye_model() -> None:
@@ -222,16 +224,21 @@ def eye_model() -> None:
 
 
 # ---- inputs by plot --------------------------------------------------------------------------
+def stamp(run: Path) -> Path:
+    """The file whose time dates a run: report.json of a sign-off, the spec folder of a sim."""
+    return run / "spec" if run == SCHEMATIC else run / "report.json"
+
+
 def ac_inputs(run: Path) -> list[Path]:
-    return [run / "report.json"] + [run / "spec" / "ac" / corner for corner in CORNERS]
+    return [stamp(run)] + [run / "spec" / "ac" / corner for corner in CORNERS]
 
 
 PLOTS = {
     "gain_response":  (gain_response, ac_inputs(SCHEMATIC) + ac_inputs(CORE)),
     "gain_error":     (gain_error, ac_inputs(SCHEMATIC) + ac_inputs(CORE)),
-    "linearity":      (linearity_plot, [SCHEMATIC / "report.json"] +
+    "linearity":      (linearity_plot, [stamp(SCHEMATIC)] +
                        [SCHEMATIC / "spec" / "dc" / corner for corner in CORNERS]),
-    "eye_transistor": (eye_transistor, [SCHEMATIC / "report.json", SCHEMATIC / "spec" / "tran" / "typ",
+    "eye_transistor": (eye_transistor, [stamp(CORE), CORE / "spec" / "tran" / "typ",
                                         SYMBOL_FILE]),
     "eye_model":      (eye_model, [MODEL / "typ.txt", MODEL / "typ"]),
 }

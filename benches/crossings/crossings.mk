@@ -24,7 +24,7 @@ define crossings_sim
 	tail -n 1 $(CROSSINGS_OUT)/$(1).log
 endef
 
-crossings: setup netlist
+crossings: setup netlist probes
 	@rm -rf $(CROSSINGS_OUT)
 	@mkdir -p $(CROSSINGS_OUT)
 	$(call crossings_sim,corners,--corner $(CROSSINGS_CORNERS))

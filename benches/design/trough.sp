@@ -4,7 +4,7 @@
 *----------------------------------------------------------------------
 .include ../../spice/vga.spice
 .include ../fixture.inc
-.include ../op_probes.inc
+.include ../../build/probes/op_probes.inc
 .param vicm=1.50 code=0 side=-1
 
 bsp    SP    0  v = {vicm} + {side} * 0.2
