@@ -110,47 +110,47 @@ common mode (stb bench).
      - 12.59 dB, 4.71 GHz
      - 13.76 dB, 5.87 GHz
      - 13.32 dB, 6.63 GHz
-     - COMMITTED_SH
+     - 13.78 dB, 6.10 GHz
    * - Code 7 at fast_cold
      - 14.25 dB, 7.62 GHz
      - 13.97 dB, 9.50 GHz
      - 14.25 dB, 9.14 GHz
-     - COMMITTED_FC
+     - 13.94 dB, 9.76 GHz
    * - Gain error, worst of five corners
      - 1.41 dB
      - 0.24 dB
      - 0.68 dB
-     - COMMITTED_ERR
+     - 0.24 dB
    * - dm probe, code 7, slow_hot (gain, crossover, margin)
-     - LANDED_DM7
+     - 3.4 dB, 1.6 GHz, 122 deg
      - 10.2 dB, 10.0 GHz, 64 deg
      - 10.6 dB, 5.9 GHz, 95 deg
-     - COMMITTED_DM7
+     - 10.0 dB, 10.7 GHz, 58 deg
    * - Least margin, dm and cm, codes 0 and 7, slow_hot and fast_cold
-     - LANDED_PM
+     - 38 deg (fast_cold, code 0, cm)
      - 62 deg
      - 57 deg
-     - COMMITTED_PM
+     - 56 deg
    * - Offset sigma, 40 samples at typ
      - 2.28 mV
      - 3.76 mV
      - 2.00 mV (31 of 40 converged)
-     - COMMITTED_OFS
+     - 3.72 mV
    * - Gain sigma/mean, 40 samples at typ
      - 1.20 %
      - 1.13 %
      - 1.34 % (31 of 40)
-     - COMMITTED_GM
+     - 1.08 %
    * - Forward Vbc at the code-0 trough, slow, 1.50 V in
      - 0.277 V (pair)
      - 0.546 V (fingers, Vce 0.32 V)
      - 0.443 V (fingers, Vce 0.40 V)
-     - COMMITTED_VBC
+     - 0.51 V (extracted, Vce 0.34 V)
    * - Power at typ
      - 48.0 mW
      - 50.9 mW
      - 48.5 mW
-     - COMMITTED_PWR
+     - 50.9 mW
 
 A second sizing of A (eight diodes, twelve converters, eight fingers and four replica units at
 0.26 mA, 0.2 V emitter drop, 0.6 mA of static tail) reached 2.15 mV and 0.96 %, but lost the
@@ -161,7 +161,68 @@ chain and splits only the fingers and replica into more units.
 4. Offset and gain mismatch
 ===========================
 
-SPLIT_TEXT
+The table below splits the mismatch of the committed circuit at code 7 by device group. Each
+figure is a 40-sample mm run at typical on the schematic with every instance outside the group
+held at nominal (``mm_ok=0``); the groups add roughly as root sum of squares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group
+     - Units a side
+     - Offset sigma (mV)
+     - Gain sigma/mean (%)
+   * - Pair, main and sense units
+     - 12 and 4
+     - 1.12
+     - 0.88
+   * - Sense chain: replica diodes and converters
+     - 4 and 8
+     - 2.51
+     - 0.37
+   * - Correction: fingers, replica units, their resistors, bypass and EC sinks
+     - 6 and 3
+     - 1.49
+     - 0.54
+   * - Loop: loop source and its bias, followers, compensation
+     - 1 to 4
+     - 1.67
+     - 0.10
+   * - Static tails
+     - 4
+     - 0.13
+     - 0.01
+   * - Ladders, switches and loads
+     -
+     - 0.25
+     - 0.23
+   * - vga_bias, vga_cmota, vga_buf
+     -
+     - 0.46
+     - 0.40
+   * - Root sum of squares
+     -
+     - 3.59
+     - 1.19
+   * - Whole circuit, schematic
+     -
+     - 3.72
+     - 1.08
+   * - Whole circuit, extracted core (sign-off)
+     -
+     - 3.22
+     - 0.96
+
+The offset does not close. With the loop fraction near one, every Vbe draw of the sense chain
+reaches the input one for one: four diodes and eight converters a side give 2.6 mV x
+sqrt(2/4 + 2/8), about 2.25 mV, near the measured 2.51 mV. The loop source's draw lands in the
+replica's static current and twice in the fingers (1.67 mV). The second sizing of section 3
+(eight diodes, twelve converters, eight fingers at a 0.2 V emitter drop) brought the sum to
+2.15 mV and lost the hot gain. The landed hv NMOS loop kept a fraction of 0.6 to 0.8, which
+attenuated the same draws, and gave 2.28 mV. The gain mismatch is led by the pair's sense share
+(0.88 %), whose four sense units set (1 - f), and meets 1 % on the extracted sign-off run but not
+on the schematic's draws.
 
 5. Code-7 gain error hot and cold
 =================================
@@ -174,17 +235,19 @@ fraction therefore moves code 7 by about 0.05 dB at slow_hot.
 
 On the landed circuit the hot loss came from the loop fraction (0.74 at typical falling to 0.55,
 differential) and from r' (+31 % at slow_hot), together 1.1 to 1.3 dB of the 1.41 dB; the
-replica switches gave the rest at the other corners. The npn loop removes both terms at their
-cause. The loop source is out of triode at 2.375 V, so the differential loop gain stays between
-LOOP_RANGE over the corners, and the replica switches are 5 % of their branch, so their Vgs at
-EC, which the VGON hold does not set, hardly enters the replica's value. What remains is the
-loop fraction's own spread and the finger-to-replica ratio (Vce at E against EC), which leave
-code 7 between GAIN7_RANGE over the five corners.
+replica switches gave the rest at the other corners. The npn loop holds the fraction instead of
+raising it. Its loop source is in saturation at 2.375 V, so the differential loop gain at code 7
+stays between 9.1 and 12.8 dB over the corners (20 to 46 dB at code 0), and T / (1 + T) moves by
+about 4 %, which the sensitivity above turns into about 0.2 dB. The static tail current comes
+from the reference, so r' follows the corner only through Vt and re, which the replica diodes
+carry at the pair's density. The replica switches are 5 % of their branch, so their Vgs at EC,
+which the VGON hold does not set, hardly enters the replica's value. Code 7 then stays between
+13.76 and 14.00 dB over the five corners on the schematic (13.74 and 13.99 dB extracted).
 
 6. Power
 ========
 
-The whole amplifier takes COMMITTED_PWR at typical, code 7, signal applied (pwr bench), against
+The whole amplifier takes 50.9 mW at typical, code 7, signal applied (pwr bench), against
 48.0 mW with the landed correction and the specification's 55 mW. The loop source carries
 2.2 mA a side (1.2 mA of replica and 1 mA of EC sink), against 1.0 mA before.
 

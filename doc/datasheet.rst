@@ -192,9 +192,10 @@ ends of those ranges as well.
 =============================
 
 The table below gives every row of the specification with its limit, its typical figure and
-its worst figure over the five corners, with the corner of the worst. Offset and gain mismatch
-are 40 fixed-seed mismatch samples at typical. "Open" marks a row that is not met; such rows are
-listed, with their reasons, in ``signoff/pending`` and in section 9.
+its worst figure over the five corners, with the corner of the worst. The sign-off judges the
+extracted figures; the schematic ones are given beside them where they were run. Offset and gain
+mismatch are 40 fixed-seed mismatch samples at typical. "Open" marks a row that is not met; such
+rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -208,115 +209,130 @@ listed, with their reasons, in ``signoff/pending`` and in section 9.
      - State
    * - Gain step error
      - at most 0.3 dB
-     - 0.001 dB
-     - 0.284 dB (slow_hot)
-     - schematic
-     - met
-   * -
-     -
-     - 0.003 dB
-     - 0.286 dB (slow_hot)
+     - 0.006 dB
+     - 0.046 dB (fast)
      - extracted
+     - met
+   * - 
+     -
+     - 0.000 dB
+     - 0.041 dB (slow_hot)
+     - schematic
      - met
    * - Gain error, 0 to 14 dB
      - at most 0.3 dB
-     - 0.003 dB
-     - 1.41 dB (slow_hot)
-     - schematic
-     - open
-   * -
-     -
-     - 0.010 dB
-     - 1.41 dB (slow_hot)
+     - 0.014 dB
+     - 0.256 dB (fast)
      - extracted
-     - open
+     - met
+   * - 
+     -
+     - 0.000 dB
+     - 0.239 dB (fast)
+     - schematic
+     - met
    * - -3 dB bandwidth, every code
      - at least 6 GHz
-     - 5.58 GHz
-     - 4.71 GHz (slow_hot)
-     - schematic
-     - open
-   * -
-     -
-     - 4.39 GHz
-     - 3.72 GHz (slow_hot)
+     - 6.69 GHz
+     - 5.09 GHz (slow_hot)
      - extracted
      - open
+   * - 
+     -
+     - 7.91 GHz
+     - 6.10 GHz (slow_hot)
+     - schematic
+     - met
    * - Linearity error, 800 mVppd, codes 0 and 7
      - at most 2 %
-     - 0.67 %
-     - 1.45 % (slow_hot)
-     - schematic
+     - 0.34 %
+     - 0.49 % (fast)
+     - extracted
      - met
    * - Input offset sigma, code 7
      - at most 2 mV
-     - 2.28 mV
+     - 3.22 mV
+     -
+     - extracted
+     - open
+   * - 
+     -
+     - 3.72 mV
      -
      - schematic
      - open
    * - Gain mismatch sigma, code 7
      - at most 1 %
-     - 1.20 %
+     - 0.96 %
+     -
+     - extracted
+     - met
+   * - 
+     -
+     - 1.08 %
      -
      - schematic
      - open
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 77.0 deg
-     - 76.6 deg (slow)
-     - schematic
+     - 77.5 deg
+     - 76.5 deg (slow)
+     - extracted
      - met
    * - Supply power, code 7
      - at most 55 mW
-     - 48.0 mW
+     - 50.9 mW
      -
-     - schematic
+     - extracted
      - met
    * - npn13G2 Vce at 2.625 V
      - at most 1.5 V
-     - 1.376 V
-     - 1.410 V (slow)
-     - schematic
-     - met
+     - 1.49 V
+     - 1.54 V (slow)
+     - extracted
+     - open
    * - PAM4 eye, 12.5 GBd, codes 0 and 7, typical
      - at least 50 %
-     - 59.4 %
+     - 45.4 %
      -
-     - schematic
-     - met
+     - extracted
+     - open
    * - PAM4 eye, every corner
      - at least 50 %
-     - 59.4 %
-     - 35.7 % (slow_hot)
-     - schematic
+     - 45.4 %
+     - 23.6 % (fast)
+     - extracted
      - open
    * - Start-up settling
      - at most 500 ns
-     - 98.7 ns
-     - 109.6 ns (slow)
-     - schematic
+     - 117 ns
+     - 135 ns (slow_hot)
+     - extracted
      - met
    * - Model against transistors, every code
      - at most 0.3 dB
-     - 0.130 dB
-     - 0.197 dB (fast)
+     - 0.171 dB
+     - 0.214 dB (slow_hot)
      - model
      - met
    * - Bandwidth, stretch
      - at least 8 GHz
-     - 4.39 GHz
-     - 3.72 GHz (slow_hot)
+     - 6.69 GHz
+     - 5.09 GHz (slow_hot)
      - extracted
      - not met
    * - Offset sigma, stretch
      - at most 1 mV
-     - 2.28 mV
+     - 3.22 mV
      -
-     - schematic
+     - extracted
      - not met
 
-The project's own rows cover the loops, start-up and the ends of the supply and input ranges.
-They are listed in the README with the same run; those not met are in section 9.
+The PAM4 eye at typical is 68.2 % at code 7 and 45.4 % at code 0 with the core extracted, against
+79.7 and 89.7 % on the schematic of an earlier sizing of the same circuit (eight fingers a side);
+the code-0 eye is closed by the extracted core's peaking (section 9). The project's own rows cover
+the loops, start-up and the ends of the supply and input ranges. They are listed in the README
+with the same run; those not met are in section 9.
 
 6. Typical curves
 =================
@@ -337,16 +353,17 @@ deviation from the straight-line fit.
 
 .. image:: plots/linearity.png
 
-The PAM4 eyes of the transistor-level amplifier at typical are shown below, then those of the
-long model record of section 8.
+The PAM4 eyes of the transistor-level amplifier with the core extracted at typical are shown
+below, then those of the long model record of section 8.
 
 .. image:: plots/eye_transistor.png
 
 .. image:: plots/eye_model.png
 
-The drawn core is shown below. It is 139.9 by 182.4 um, with the pair units in common-centroid
-rows with dummies, the diodes and converters interdigitated with the other side, and the
-ladder and its replica in columns.
+The drawn core is shown below. It is 287.6 by 268.2 um, with the pair units in common-centroid
+rows with dummies between the emitter bands, the correction fingers and static tails at the
+bands' ends, the ladder and its replica in columns, the loop rows of each side mirrored, and the
+bypass MIMs with their switches in two rows along the bottom.
 
 .. image:: vga_core_layout.png
 
@@ -427,53 +444,55 @@ the transistors' code-7 bandwidth and linearity error.
      - Linearity 7, model (%)
      - Linearity 7, transistors (%)
    * - typ
-     - 0.130
-     - 0.010
-     - 5.55
-     - 5.58
-     - 0.64
-     - 0.67
+     - 0.171
+     - 0.115
+     - 6.74
+     - 6.69
+     - 0.31
+     - 0.34
    * - slow
-     - 0.152
-     - 0.011
-     - 5.01
-     - 5.01
-     - 0.87
-     - 0.93
-   * - slow_hot
-     - 0.193
-     - 0.010
-     - 4.67
-     - 4.71
-     - 1.37
-     - 1.45
-   * - fast_cold
-     - 0.072
-     - 0.017
-     - 7.64
-     - 7.62
-     - 0.63
-     - 0.66
-   * - fast
-     - 0.197
-     - 0.006
-     - 6.28
+     - 0.180
+     - 0.141
      - 6.30
-     - 0.80
-     - 0.83
+     - 6.24
+     - 0.34
+     - 0.37
+   * - slow_hot
+     - 0.214
+     - 0.179
+     - 5.18
+     - 5.09
+     - 0.35
+     - 0.38
+   * - fast_cold
+     - 0.175
+     - 0.089
+     - 8.45
+     - 8.30
+     - 0.39
+     - 0.43
+   * - fast
+     - 0.141
+     - 0.087
+     - 6.88
+     - 6.75
+     - 0.44
+     - 0.49
 
-The model is fitted to the schematic. Above 12.5 GHz it falls faster than the transistors at
-codes 0 to 2: at typical its code-0 bandwidth is 16.5 GHz against 33.2 GHz. The difference up to
-each code's own -3 dB frequency is printed as ``wide_err_db``; at code 0 it reaches 12.3 dB at
-typical and 16.3 dB at fast_cold.
-The model holds no input common-mode or supply dependence and no mismatch. The datasheet's
-offset sigma comes from the 40 mismatch samples of the schematic, not from the model.
+The model is fitted to the extracted amplifier, because the model bench simulates the cells as
+the sign-off does. Outside the fitted band it falls more slowly than the transistors at code 0,
+where the ceiling of twice the transistors' -3 dB frequency holds it: at typical its code-0
+bandwidth is 65.7 GHz against 32.9 GHz. The difference up to each code's own -3 dB frequency is
+printed as ``wide_err_db``; at code 0 it is 1.9 to 5.1 dB over the corners. The model holds no
+input common-mode or supply dependence and no mismatch. The datasheet's offset sigma comes from
+the 40 mismatch samples of the transistors, not from the model.
 
 8. Long records on the model
 ============================
 
-Records too long for a transistor run use the model of each corner, fitted by ``make
-model-check CORNER=all``.
+Records too long for a transistor run use the model of each corner. The records of this section
+took their fits from the model bench of the sign-off run of section 10, copied into
+``build/model``, where ``make model-check CORNER=all`` writes the same fits.
 
 8.1 PAM4 pattern
 ----------------
@@ -495,40 +514,42 @@ gives the figures of each corner.
      - Width, code 7 (%)
      - Height, code 7 (mV)
    * - typ
-     - 94.3
-     - 81.2
-     - 58.5
-     - 56.2
-     - 156
+     - 77.7
+     - 10.9
+     - 70.5
+     - 64.1
+     - 188
    * - slow
-     - 91.0
-     - 81.2
-     - 47.0
-     - 51.6
-     - 125
+     - 75.6
+     - 10.9
+     - 68.8
+     - 62.5
+     - 184
    * - slow_hot
-     - 89.5
-     - 81.2
-     - 36.4
-     - 46.9
-     - 97
+     - 68.0
+     - 17.2
+     - 50.9
+     - 53.1
+     - 136
    * - fast_cold
-     - 97.6
-     - 81.2
-     - 86.2
-     - 67.2
-     - 230
+     - 86.5
+     - 54.7
+     - 78.9
+     - 70.3
+     - 210
    * - fast
-     - 93.9
-     - 81.2
-     - 65.1
-     - 60.9
-     - 174
+     - 74.5
+     - 10.9
+     - 65.9
+     - 64.1
+     - 176
 
-The model's eye at code 7 follows the transistor-level PAM4 bench of section 5 within a point:
-58.5 against 59.4 % at typical and 36.4 against 35.7 % at slow_hot. At slow_hot the code-7 eye
-is closed below the specification's 50 % by the gain and bandwidth rows that stay open. The
-second plot of the eye pair in section 6 is the typical record.
+At code 7 the model's eye is a few points above the transistor-level PAM4 bench of section 5
+(70.5 against 68.2 % at typical, 50.9 against 46.5 % at slow_hot). At code 0 it is far more open
+in height (77.7 against 45.4 % at typical) but only 11 % of the UI wide at four corners: the
+model fits the extracted core's code-0 lift up to 12.5 GHz only, so it keeps the ringing that
+closes the width and not all of the overshoot that closes the transistors' height. The second
+plot of the eye pair in section 6 is the typical record.
 
 8.2 Linearity at every code
 ---------------------------
@@ -553,102 +574,97 @@ the error in percent.
      - Code 7
    * - typ
      - 0.04
-     - 0.24
-     - 0.33
-     - 0.36
-     - 0.39
-     - 0.44
-     - 0.52
-     - 0.65
-   * - slow
-     - 0.10
-     - 0.36
-     - 0.47
-     - 0.51
-     - 0.55
-     - 0.60
-     - 0.71
-     - 0.90
-   * - slow_hot
-     - 0.19
-     - 0.40
-     - 0.53
-     - 0.62
-     - 0.73
-     - 0.88
-     - 1.10
-     - 1.41
-   * - fast_cold
-     - 0.00
-     - 0.22
+     - 0.20
+     - 0.26
+     - 0.27
+     - 0.26
+     - 0.27
+     - 0.28
      - 0.32
-     - 0.36
-     - 0.40
-     - 0.45
-     - 0.53
-     - 0.65
-   * - fast
-     - 0.04
-     - 0.21
+   * - slow
+     - 0.05
+     - 0.25
+     - 0.32
+     - 0.33
+     - 0.32
+     - 0.31
+     - 0.32
+     - 0.35
+   * - slow_hot
+     - 0.05
+     - 0.19
+     - 0.24
+     - 0.25
+     - 0.26
+     - 0.28
      - 0.30
-     - 0.36
-     - 0.43
-     - 0.52
-     - 0.65
-     - 0.82
+     - 0.35
+   * - fast_cold
+     - 0.04
+     - 0.22
+     - 0.29
+     - 0.30
+     - 0.31
+     - 0.32
+     - 0.35
+     - 0.40
+   * - fast
+     - 0.05
+     - 0.17
+     - 0.22
+     - 0.26
+     - 0.28
+     - 0.32
+     - 0.38
+     - 0.44
 
-Every code stays within the specification's 2 % at every corner on the model. The error grows
-with the code, because less degeneration leaves more of the pair's own compression. At code 7
-the model reads 0.02 to 0.08 points below the transistor dc bench, and at code 0 within 0.01
-points, because the cubic term leaves out the higher orders.
+Every code stays within the specification's 2 % at every corner on the model; the worst is
+code 7 at fast. At code 7 the model reads 0.03 to 0.05 points below the transistor dc bench,
+because the cubic term leaves out the higher orders.
 
 9. Open rows
 ============
 
-The rows in the table below are not met on the schematic. Each has three or more recorded
-attempts, and the analysis of what bounds it is in section 6 of ``doc/failures.rst``. The
-figures are the schematic's worst, from the run of section 10.
+The rows in the table below are not met. Each has three or more recorded attempts, among them
+two changed topologies of the correction, and the analysis of what bounds it is in sections 6
+and 8 of ``doc/failures.rst``. The figures are the worst of the sign-off run of section 10, with
+the drawn core extracted, beside the schematic's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 16 44
+   :widths: 22 16 16 46
 
    * - Row
-     - Best attempt
-     - Now
+     - Extracted
+     - Schematic
      - What bounds it
-   * - Gain error (gain_code)
-     - 1.26 dB
-     - 1.41 dB
-     - the converter loop loses gain at 2.375 V, and the replica switches' on-resistance follows
-       the supply, temperature and input common mode
    * - Bandwidth
-     - 5.17 GHz
-     - 4.71 GHz
-     - the converter loop's unity-gain frequency at slow_hot, set by the hv NMOS replica tail
-       against the capacitance at its summing node
-   * - PAM4 eye, every corner
-     - 45.1 %
-     - 35.7 %
-     - the two rows above at slow_hot
+     - 5.09 GHz (slow_hot)
+     - 6.10 GHz (slow_hot), met
+     - the drawn core's wiring on the emitter nodes, EC, GT and Y
+   * - PAM4 eye, typical and every corner
+     - 45.4 % at typ, 23.6 % (fast)
+     - 63.9 % (slow_hot), met, eight-finger sizing
+     - the extracted core's code-0 peaking, from about 125 fF of wiring on each emitter node
+   * - npn13G2 Vce at 2.625 V
+     - 1.54 V (slow, 2.625 V)
+     - 1.42 V, met, eight-finger sizing
+     - the same peaking: 30 to 34 % overshoot on the code-0 step
    * - Offset sigma
-     - 2.26 mV
-     - 2.28 mV
-     - the replica diodes and converters, whose Vbe draws reach the input one for one
-   * - Gain mismatch sigma
-     - 1.19 %
-     - 1.20 %
-     - the VGON hold and the sense units' current share
+     - 3.22 mV
+     - 3.72 mV
+     - the sense chain's Vbe draws and the loop source's mismatch, which the npn loop passes at
+       a fraction near one
 
 The project's own rows that follow from these (gain and bandwidth at the ends of the supply and
-input common-mode ranges, and the converter loop's phase margin of 41.6 degrees at fast_cold)
-are listed in ``signoff/pending`` with their figures.
+input common-mode ranges, and the converter loop's margin with the core drawn) are listed in
+``signoff/pending`` with their figures.
 
 10. Runs
 ========
 
 The figures above come from the runs listed below, made on the circuit, benches and model of
-the commit that carries this datasheet.
+the commit that carries this datasheet unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -658,32 +674,36 @@ the commit that carries this datasheet.
      - Date (UTC)
      - Figures
    * - ``make signoff`` (``signoff run signoff/drystep.toml``, then ``signoff/core.toml``)
-     - 2026-12-20 23:52 to 2026-12-21 00:04
-     - sections 5, 7 and 9, plots of section 6 but the model eye
-   * - ``make model-check CORNER=all``
-     - 2026-12-20 23:31
-     - the fits that the long records use, equal to the sign-off's model figures
+     - 2026-12-21 05:32 to 06:09
+     - extracted figures of sections 5 and 9, section 7
+   * - ``signoff sim signoff/drystep.toml ac stb --schematic``, ``mm --samples 40``, on a copy
+       of the circuit
+     - 2026-12-21 04:47 to 04:49
+     - schematic figures of sections 5 and 9
+   * - ``signoff sim signoff/drystep.toml ac dc mm stb pwr op tran startup model --schematic``
+       on the eight-finger sizing
+     - 2026-12-21 04:29 to 04:36
+     - the schematic eye and Vce quoted in sections 5 and 9
    * - ``make model-pam4``
-     - 2026-12-20 23:46
-     - section 8.1 and the model eye plot
+     - 2026-12-21 06:09
+     - section 8.1
    * - ``make model-linearity``
-     - 2026-12-20 23:36
+     - 2026-12-21 06:11
      - section 8.2
-   * - ``signoff sim signoff/drystep.toml model --corner typ`` with ``replica_leg_off`` applied
-     - 2026-12-20 23:36
+   * - ``signoff sim signoff/drystep.toml model --corner typ`` with ``replica_leg_sized`` applied
+     - 2026-12-21 05:36 and 06:09, not finished
      - section 11
-   * - ``make plots``
-     - 2026-12-21
-     - section 6
 
-The schematic and extracted figures of sections 5 and 9 are the sign-off's; the model figures of
-section 7 are its model bench at each corner.
+The plots of section 6 were made by ``make plots`` at 06:14 from the sign-off run, the model
+records and ``signoff sim signoff/drystep.toml ac dc --schematic --out build/signoff/schematic``
+(06:13, the ac and dc benches of ``make schematic``), and each names its run in its footer.
 
 11. Planted faults
 ==================
 
 The sign-off applies three planted faults, each a patch in ``tests/faults/``, to copies of the
-project and expects each to fail its row at every corner it runs. The table below lists them.
+project, rebuilds the netlists and the drawn core there, and expects each to fail its row at
+every corner it runs. The table below lists them.
 
 .. list-table::
    :header-rows: 1
@@ -698,9 +718,9 @@ project and expects each to fail its row at every corner it runs. The table belo
        the gain loss
      - gain_step
      - signoff/drystep.toml
-   * - replica_leg_off
-     - the gate of the code-7 replica switch is tied to VEE, so the correction at code 7 stays at
-       its code-6 value
+   * - replica_leg_sized
+     - the code-7 leg of the replica ladder is drawn at the main ladder's size, so the correction
+       at code 7 is several times too strong
      - gain_step
      - signoff/drystep.toml
    * - pair_base_via
@@ -709,10 +729,13 @@ project and expects each to fail its row at every corner it runs. The table belo
      - LVS of vga_core
      - signoff/core.toml
 
-The second fault is carried by the model. The model bench, run once at typical on a copy of the
-project with the patch applied (``signoff sim signoff/drystep.toml model --corner typ``,
-2026-12-20), fitted a code-7 gain of 13.53 dB at the pins against 14.11 dB without it, so the
-model's code-7 gain falls by 0.58 dB. Its code-7 bandwidth rose from 5.55 to 6.49 GHz and its
-code-7 linearity error from 0.64 to 0.71 %, both as the transistors moved (6.50 GHz and
-0.74 %). The model still agreed with the faulted transistors within 0.13 dB, as it should: the
-fault is in the circuit, and the model follows it.
+In the sign-off run of section 10, converter_crossed gave a gain step error of 0.83 to 0.98 dB
+and replica_leg_sized 1.85 to 3.61 dB over the five corners, both against 0.3 dB.
+
+The second fault is carried by the model, which is fitted to the faulted transistors at the same
+corner: their code-7 gain rises with the fault, and so does the model's. The model bench was run
+at typical on a copy of the project with the patch applied (``signoff sim signoff/drystep.toml
+model --corner typ``) twice, at 06:09 and earlier at 05:36, and both times its transistor runs
+did not finish within the bench's 15 minutes, so no model figure of the faulted circuit is
+available for this commit. On the previous circuit the same kind of fault (the code-7 replica leg
+left off) moved the model's code-7 gain by 0.58 dB as the transistors moved.

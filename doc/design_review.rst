@@ -188,9 +188,10 @@ named in the README.
        (0.77 ohm a side is 0.3 dB at 44 ohm).
      - risks the extracted gain rows
      - Open and listed. layout/vga_core.tcl prints each strap's resistance from its own geometry
-       (sheet and via resistances of the kit's Magic extraction rules): 0.29 to 0.38 ohm a side against
-       the 0.15 ohm budget, equal on both sides within 0.04 ohm. They are not in the extracted
-       netlist and no trim on the extracted netlist has been made.
+       (sheet and via resistances of the kit's Magic extraction rules). With the core redrawn for
+       the npn correction they are 0.8 to 1.25 ohm a side (0.29 to 0.38 before) against the
+       0.15 ohm budget. They are not in the extracted netlist and no trim on the extracted
+       netlist has been made.
      - layout script printout (``make layout``)
    * - 14
      - The converter loop has no stability row, code 0 rings, and the 500 MHz sine of the Vce row
@@ -198,11 +199,13 @@ named in the README.
      - risks stability, vce_max
      - Rows fixed, margin open and listed. A Tian probe between the tail-gate driver and the
        replica tail gate (ports GT and GR of vga_core, joined at the top level) gives the own row
-       converter_phase_margin, at least 55 degrees at codes 0 and 7 at every corner. It reads
-       41.6 degrees at fast_cold, code 0. 30 fF on each loop node Y gave 58.6 degrees but closed
-       the typical code-7 eye to 47.8 %, so it was not kept (doc/failures.rst, 5.5). The op bench
+       converter_phase_margin, at least 55 degrees at codes 0 and 7 at every corner, now with both
+       sides broken (case 20). It read 41.6 degrees at fast_cold, code 0, with the hv NMOS loop;
+       the npn loop reads 56 degrees on the schematic and 47 to 51 degrees with the core drawn,
+       which stays open (doc/failures.rst, 8.6). The op bench
        drives full-scale steps with 25 ps edges and prints overshoot_pct: 8.6 to 12.6 % at code
-       0 and under 0.7 % at code 7.
+       0 and under 0.7 % at code 7 on the first schematic, 30 to 34 % at code 0 with the core
+       drawn (doc/failures.rst, 8.9).
      - stb (converter_phase_margin); op (vce_max, overshoot_pct)
    * - 15
      - Ladder branches drawn with l under w and replica resistors near minimum size cannot be
@@ -263,7 +266,9 @@ and ran no mismatch bench. Its findings and what was done with them are listed b
      - blocks gain_code
      - Document fixed. A rail of their own was sized with a behavioural aid in a scratch netlist:
        it narrows the input common-mode spread but bares the loop-gain variation (2.8 dB over the
-       corners), so it is not built before the loop is (doc/failures.rst, 5.7).
+       corners), so it was not built before the loop was (doc/failures.rst, 5.7). With the npn
+       loop the replica switches are 5 % of their branch instead, so their Vgs hardly enters the
+       correction (doc/failures.rst, 8.3); no rail of their own is built.
      - ac at every corner
    * - B6
      - Input common mode was missing: VGON follows it, EC does not, so code 7 moves 0.69 dB
@@ -372,9 +377,9 @@ cases and what was done about them are listed below.
      - blocks bandwidth, function
      - The loop's transconductor is now four npn13G2 replica units (0.3 mA each, 0.1 V emitter
        drop bypassed above 1 GHz from code 2 up), with the loop source in saturation at
-       2.375 V. Code 7 at slow_hot went from 4.71 to CASE16_SCH on the schematic and from 3.72
-       to CASE16_EXT extracted. The 15 GHz correction and 26 dB of loop gain were not reached:
-       the differential probe reads CASE16_DM at code 7, slow_hot, because the fingers feed the
+       2.375 V. Code 7 at slow_hot went from 4.71 to 6.10 GHz on the schematic and from 3.72
+       to 5.09 GHz extracted. The 15 GHz correction and 26 dB of loop gain were not reached:
+       the differential probe reads 10.0 dB and 10.7 GHz at code 7, slow_hot, because the fingers feed the
        sensed branch current back (failures 8.4).
      - stb (converter_dm_*, converter_cm_*), ac at slow_hot
    * - 17
@@ -389,14 +394,14 @@ cases and what was done about them are listed below.
        strength is k r' / (Re + (1 - k) r'), 0.42 at typ and 0.54 at slow_hot.
      - misleads gain_code
      - The hot and cold section of the budget (section 5) and failures 6.1 were redone with
-       that sensitivity. Gain error at the five corners is now CASE18_ERR (1.41 dB before).
+       that sensitivity. Gain error at the five corners is now 0.24 dB worst on the schematic and 0.26 dB extracted (1.41 dB before).
      - ac at the five corners, both supply and input ends
    * - 19
      - The bandwidth ceiling left little for the correction: 9.08 GHz schematic with the
        correction opened, and the drawn core's collector node near 6.6 GHz.
      - blocks core_bandwidth
      - A three-pole budget with measured ceilings (budget, section 2). CP and CN wiring went
-       from 31 to 35 fF to 22 fF, Y from 35 to 43 fF to CASE19_Y. The pair-current lever was
+       from 31 to 35 fF to 22 fF, Y from 35 to 43 fF to 26 fF, led by the larger loop source. The pair-current lever was
        tried at 1.2 times (54.6 mW, 6.07 GHz at slow_hot) and not kept.
      - ac with the replica ladder opened, schematic and extracted; make layout-wiring
    * - 20

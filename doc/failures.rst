@@ -286,8 +286,11 @@ correction were tried beside it (the high-gain npn loop and the ratio-defined lo
 topology outside the replica-diode family was tried, so the analysis does not show any row out
 of reach for every circuit of parallel correction.
 
-6.1 gain_code (best 1.26 dB, slow_hot)
---------------------------------------
+6.1 gain_code (best 1.26 dB, slow_hot, with the hv NMOS loop)
+-------------------------------------------------------------
+The npn loop of section 8 meets this row (0.24 dB on the schematic, 0.26 dB extracted); what
+follows is the record of the hv NMOS loop.
+
 The code-7 gain is a sum of the uncorrected gain and the correction, which carries 25 to 30 % of
 it. The correction is the converter loop's share T/(1 + T) of the replica current, and the
 replica current is the diode voltage over the replica ladder, whose switches are 70 % of their
@@ -307,8 +310,12 @@ rail of the replica switches' own. The behavioural held rail of 5.7 showed that 
 without the first widens the spread to 2.8 dB. The rows gain_code_supply and
 gain_code_input_cm follow from the same two terms.
 
-6.2 bandwidth (best 5.17 GHz, slow_hot)
----------------------------------------
+6.2 bandwidth (best 5.17 GHz, slow_hot, with the hv NMOS loop)
+--------------------------------------------------------------
+The npn loop of section 8 reaches 6.10 GHz on the schematic and 5.09 GHz extracted at slow_hot;
+the extracted shortfall is the drawn core's wiring (8.9 and the correction budget, section 2).
+What follows is the record of the hv NMOS loop.
+
 Without correction the code-7 bandwidth is 10 GHz. Above the converter loop's unity-gain
 frequency the correction's 25 to 30 % of the gain is lost, so the -3 dB point sits where the
 loop gain has fallen to about one. That frequency is the replica tail's gm over the capacitance
@@ -493,3 +500,16 @@ the loop fraction near one, every voltage error of the sense chain before the re
 reaches the input one for one (failures 6.4), and the loop source's mismatch lands in the
 finger current. Attempt 7 shows that more diodes and converters and a larger emitter drop bring
 offset to 2.15 mV and gain mismatch under 1 %, at the cost of the hot gain.
+
+8.9 Code-0 peaking of the drawn core
+------------------------------------
+With the core drawn, code 0 peaks 4.7 to 6.0 dB against 0.9 to 1.4 dB on the schematic. Each
+emitter node carries about 125 fF of wiring: the eight ladder heads with their via stacks to the
+band (about 35 fF), the pair's emitter straps (25 fF), the band (20 fF) and the fingers and tails
+(10 fF). Behind Re(0)/2 of 116 ohm that puts a zero near 10 GHz. Runs on the extracted netlist
+with capacitances edited gave 0.84 dB with no wiring at all, 4.35 dB with only E1 and E2 kept and
+4.14 dB with E scaled to 42 %, so no layout change alone brings it under 1.5 dB. A fixed 80 fF
+across CP and CN at code 0 brought it to 0.90 dB in a trial, but a switch that adds it at the low
+codes only would load the collectors at code 7. The peaking closes the code-0 PAM4 eye (45 % at
+typical) and lifts the buffer followers' Vce over the code-0 step to 1.50 to 1.53 V at 2.625 V.
+It is open (peaking, function_typ, function, vce_max).

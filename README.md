@@ -53,70 +53,69 @@ level, so that the stb bench can break the converter loop on both sides at once.
 
 ## 2. Results
 
-The schematic figures below come from `signoff run signoff/drystep.toml` and the extracted ones
-from `signoff run signoff/core.toml`, both run by `make signoff` from 2026-12-20 23:52 to
-2026-12-21 00:04 UTC on the circuit of the commit that carries this README, as `.ci/run` runs
-them. The model row is the model bench of the same drystep run, the Verilog-A model against the
-schematic at each corner. "Schematic" is the transistor-level schematic of every cell with estimated wire
-loads. "Extracted" is the whole amplifier with the drawn vga_core extracted (capacitance only) and
-the other cells from their schematics; only the gain and bandwidth rows run that way. "Worst" is
-the worst of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch are 40
-fixed-seed mismatch samples at typ.
+The extracted figures below come from `signoff run signoff/drystep.toml` and
+`signoff run signoff/core.toml`, both run by `make signoff` from 2026-12-21 05:32 to 06:09 UTC on
+the circuit of the commit that carries this README, as `.ci/run` runs them. Every bench of both
+configurations simulates the whole amplifier with the drawn vga_core extracted (capacitance only)
+and the other cells from their schematics, with estimated loads for the wiring between the cells.
+The schematic figures come from the same benches with vga_core from its schematic
+(`signoff sim signoff/drystep.toml ac stb --schematic` and `mm --samples 40`, on a copy of this
+circuit, 2026-12-21 04:47 to 04:49). The model row is the model bench of the drystep run, the
+Verilog-A model fitted to and compared with the extracted amplifier at each corner. "Worst" is the
+worst of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch are 40 fixed-seed
+mismatch samples at typ.
 
-| Row | Limit | Schematic typ | Schematic worst (corner) | Extracted typ | Extracted worst (corner) | State |
+| Row | Limit | Extracted typ | Extracted worst (corner) | Schematic typ | Schematic worst (corner) | State |
 |---|---|---|---|---|---|---|
-| gain_step | at most 0.3 dB | 0.001 dB | 0.284 dB (slow_hot) | 0.003 dB | 0.286 dB (slow_hot) | met; the core row is listed as a tool item |
-| gain_code | at most 0.3 dB | 0.003 dB | 1.41 dB (slow_hot) | 0.010 dB | 1.41 dB (slow_hot) | pending |
-| bandwidth | at least 6 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | pending |
-| linearity | at most 2 % | 0.67 % | 1.45 % (slow_hot) | | | met |
-| offset | sigma at most 2 mV | 2.28 mV | | | | pending |
-| gain_mismatch | sigma/mean at most 1 % | 1.20 % | | | | pending |
-| cm_phase_margin | at least 55 deg | 77.0 deg | 76.6 deg (slow) | | | met |
-| power | at most 55 mW | 48.0 mW | | | | met |
-| vce_max | at most 1.5 V at 2.625 V | 1.376 V | 1.410 V (slow) | | | met |
-| function_typ | eye at least 50 % | 59.4 % (code 7), 94.3 % (code 0) | | | | met |
-| function | eye at least 50 % | 59.4 % | 35.7 % (slow_hot, code 7) | | | pending |
-| startup | at most 500 ns | 98.7 ns | 109.6 ns (slow) | | | met |
-| model_agreement | at most 0.3 dB | 0.130 dB | 0.197 dB (fast) | | | met (model against schematic) |
-| bandwidth_stretch | at least 8 GHz | 5.58 GHz | 4.71 GHz (slow_hot) | 4.39 GHz | 3.72 GHz (slow_hot) | stretch, not met |
-| offset_stretch | sigma at most 1 mV | 2.28 mV | | | | stretch, not met |
+| gain_step | at most 0.3 dB | 0.006 dB | 0.046 dB (fast) | 0.000 dB | 0.041 dB (slow_hot) | met |
+| gain_code | at most 0.3 dB | 0.014 dB | 0.256 dB (fast) | 0.000 dB | 0.239 dB (fast) | met |
+| bandwidth | at least 6 GHz | 6.69 GHz | 5.09 GHz (slow_hot) | 7.91 GHz | 6.10 GHz (slow_hot) | pending (met on the schematic) |
+| linearity | at most 2 % | 0.34 % | 0.49 % (fast) | | | met |
+| offset | sigma at most 2 mV | 3.22 mV | | 3.72 mV | | pending |
+| gain_mismatch | sigma/mean at most 1 % | 0.96 % | | 1.08 % | | met extracted, not on the schematic's draws |
+| cm_phase_margin | at least 55 deg | 77.5 deg | 76.5 deg (slow) | | | met |
+| power | at most 55 mW | 50.9 mW | | | | met |
+| vce_max | at most 1.5 V at 2.625 V | 1.49 V | 1.54 V (slow) | | | pending |
+| function_typ | eye at least 50 % | 68.2 % (code 7), 45.4 % (code 0) | | | | pending |
+| function | eye at least 50 % | 45.4 % | 23.6 % (fast, code 0) | | | pending |
+| startup | at most 500 ns | 117 ns | 135 ns (slow_hot) | | | met |
+| model_agreement | at most 0.3 dB | 0.171 dB | 0.214 dB (slow_hot) | | | met (model against the extracted amplifier) |
+| bandwidth_stretch | at least 8 GHz | 6.69 GHz | 5.09 GHz (slow_hot) | 7.91 GHz | 6.10 GHz (slow_hot) | stretch, not met |
+| offset_stretch | sigma at most 1 mV | 3.22 mV | | 3.72 mV | | stretch, not met |
 
-The project's own rows are listed below, from the same schematic run.
+The core configuration judges core_gain_step (0.046 dB, fast), core_gain_code (0.256 dB, fast)
+and core_bandwidth (5.09 GHz, slow_hot) on the same extracted amplifier; the first two are met
+and the third is pending. The project's own rows are listed below, from the same drystep run.
 
 | Row | Limit | Typ | Worst (corner) | State |
 |---|---|---|---|---|
-| replica_phase_margin | at least 55 deg | 69.9 deg | 65.2 deg (slow) | met |
-| converter_phase_margin | at least 55 deg | 60.5 deg | 41.6 deg (fast_cold, code 0) | pending |
-| startup_high | at most 500 ns | 75.8 ns | 93.3 ns (slow_hot) | met |
-| startup_vgon, startup_vgon_high | at most 20 mV | 0.001 mV | 0.034 mV (slow_hot) | met |
-| startup_cm | at most 20 mV | 0.00003 mV | 0.0005 mV (fast) | met |
-| startup_gain, startup_gain_high | at most 0.3 dB | 0.002 dB | 0.002 dB (slow_hot) | met |
-| gain_code_input_cm | at most 0.3 dB | 0.34 dB (1.50 V in) | 1.60 dB (slow_hot, 1.50 V in) | pending |
-| gain_step_input_cm | at most 0.3 dB | 0.076 dB (1.50 V in) | 0.312 dB (slow_hot, 1.50 V in) | pending |
-| bandwidth_input_cm | at least 6 GHz | 5.20 GHz (1.60 V in) | 4.53 GHz (slow_hot, 1.60 V in) | pending |
-| gain_code_supply | at most 0.3 dB | 0.48 dB (2.625 V) | 1.41 dB (slow_hot, 2.375 V) | pending |
-| gain_step_supply | at most 0.3 dB | 0.110 dB (2.625 V) | 0.284 dB (slow_hot, 2.375 V) | met |
-| bandwidth_supply | at least 6 GHz | 5.08 GHz (2.375 V) | 4.71 GHz (slow_hot, 2.375 V) | pending |
-| tail_margin | at least 0 V | 0.159 V | 0.144 V (fast_cold) | met |
+| replica_phase_margin | at least 55 deg | 64.9 deg | 59.6 deg (slow) | met |
+| converter_phase_margin | at least 55 deg | 45.0 deg | 40.6 deg (slow_hot, code 7, common mode) | pending (56.2 deg worst on the schematic) |
+| startup_high | at most 500 ns | 75.2 ns | 95.9 ns (slow_hot) | met |
+| startup_vgon, startup_vgon_high | at most 20 mV | 0.003 mV | 0.086 mV (slow_hot) | met |
+| startup_cm | at most 20 mV | 0.0002 mV | 0.0005 mV (fast_cold) | met |
+| startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.002 dB (fast) | met |
+| gain_code_input_cm | at most 0.3 dB | | 0.39 dB (fast, 1.50 V in) | pending |
+| gain_step_input_cm | at most 0.3 dB | | 0.083 dB (fast_cold, 1.50 V in) | met |
+| bandwidth_input_cm | at least 6 GHz | | 5.07 GHz (slow_hot, 1.60 V in) | pending |
+| gain_code_supply | at most 0.3 dB | | 0.32 dB (slow_hot, 2.625 V) | pending |
+| gain_step_supply | at most 0.3 dB | | 0.051 dB (slow_hot, 2.625 V) | met |
+| bandwidth_supply | at least 6 GHz | | 5.09 GHz (slow_hot, 2.375 V) | pending |
+| tail_margin | at least 0 V | 0.268 V | 0.254 V (slow) | met |
 
-The op bench steps the output over full scale with 25 ps edges; the overshoot is 8.6 to 12.6 %
-at code 0 and under 0.7 % at code 7. Peaking over the 100 MHz gain is listed below for each
-code that has any; the other codes have none. The drawn core's peaking at code 0 exceeds the
-1.5 dB that a designer expects, and so does the schematic's at fast_cold.
+The drawn core peaks at code 0, which the schematic does not: the extracted code-0 peaking is
+5.1 to 6.3 dB over the corners against 1.1 to 1.7 dB on the schematic (peak_db_0 of the ac bench), and the op bench's code-0
+step overshoots 30 to 34 %. It comes from about 125 fF of wiring on each emitter node behind
+Re(0) (doc/failures.rst, 8.9) and is what keeps function_typ, function and vce_max open.
 
-| Corner | Schematic, codes 0 / 1 / 2 (dB) | Extracted, codes 0 / 1 / 2 / 3 / 4 (dB) |
-|---|---|---|
-| typ | 1.34 / 0.34 / 0 | 4.37 / 2.56 / 1.10 / 0.18 / 0 |
-| slow | 1.20 / 0.18 / 0 | 4.38 / 2.47 / 0.92 / 0.04 / 0 |
-| slow_hot | 0.68 / 0.02 / 0 | 3.48 / 1.79 / 0.54 / 0 / 0 |
-| fast_cold | 1.91 / 0.82 / 0.17 | 4.89 / 3.11 / 1.65 / 0.59 / 0.03 |
-| fast | 1.18 / 0.38 / 0.02 | 3.86 / 2.28 / 1.06 / 0.27 / 0 |
-
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 139.9 by 182.4 um and
-its picture is `doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending`
-with its reason, which CI prints. The design failures met so far, with the attempts on the open
-rows, are in `doc/failures.rst`; the review of the plan, of the first circuit and of the
-correction budget is in `doc/design_review.rst`; the crossings are in `doc/crossings.rst`.
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 287.6 by 268.2 um,
+most of the growth being the bypass MIMs and their switches, and its picture is
+`doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending` with its reason,
+which CI prints. The design failures met so far, with the attempts on the open rows and the
+correction paths compared, are in `doc/failures.rst`; the review of the plan and of each circuit
+is in `doc/design_review.rst`; the budget of the correction, with its bandwidth ceilings and the
+comparison of candidates, is in `doc/correction_budget.rst`; the crossings of the previous
+circuit are in `doc/crossings.rst`, which was not run again on this one.
 
 ## 3. Set-up and use
 
@@ -127,8 +126,8 @@ netlists and the whole sign-off; the second passes the tests and the sign-off, a
     make all
     bash .ci/run
 
-`make check` is the test command: it runs the extractor tests with pytest, draws the core, then
-runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.toml`, then prints
+`make check` is the test command: it runs the extractor tests with pytest, draws and extracts the
+core, then runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.toml`, then prints
 `signoff/pending`. Other targets are listed below.
 
 | Target | What it does |
@@ -137,13 +136,17 @@ runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.toml`, then pr
 | `make mismatch` | the 40 fixed-seed samples of offset and gain at code 7 |
 | `make blocks CORNER=typ` | the block benches of vga_bias and vga_cmota |
 | `make netlist` | the cell netlists from xschem into `build/netlist` |
+| `make subckt` | subcircuit copies of the cells not drawn, `build/subckt`, for the decks of `signoff/core.toml` |
 | `make layout` | the vga_core layout from `layout/vga_core.tcl` into `build/layout`, with its strap resistances |
+| `make probes` | the extraction of the drawn core and the op bench's device probes from it, `build/probes` |
+| `make layout-wiring` | the extracted wiring capacitance of the fast nodes against their budgets |
 | `make layout-png` | the picture of the drawn core, `doc/vga_core_layout.png` |
+| `make schematic` | the sign-off benches with vga_core from its schematic, for the datasheet's schematic figures (outside CI) |
 | `make crossings` | the shortest benches at the crossings, and the table in `doc/crossings.rst` (outside CI) |
 | `make model-check CORNER=typ` | the model bench at one corner (`CORNER=all` for the five): transistor runs, fit, OpenVAF, model runs, and the comparison code by code |
 | `make model-pam4` | 32768 PAM4 symbols at 12.5 GBd through the model at codes 0 and 7, every corner, with eye plots (outside CI) |
 | `make model-linearity` | the dc transfer of the model at every code and corner, with its linearity error (outside CI) |
-| `make plots` | the datasheet's plots in `doc/plots/` from the sign-off and model runs |
+| `make plots` | the datasheet's plots in `doc/plots/` from the sign-off, schematic and model runs |
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges the
 benches against the specification's locked limits in `signoff/drystep.limits.toml` and
@@ -151,19 +154,20 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took 827 s (under 14 minutes) on 8 cores on
-2026-12-21, with both configurations OPEN. The model bench takes about 4 minutes of it at each
-corner, run side by side.
+A full `.ci/run` in a fresh clone with an empty HOME took CI_TIME on 8 cores on 2026-12-21, with
+both configurations OPEN. With the drawn core extracted in every bench, the start-up bench takes
+about 4 to 11 minutes a corner and the model bench about 7, run side by side; `make signoff` alone
+took 37 minutes on this machine while other runs shared it.
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, drawn with wires and arrayed unit groups; `tools/vga_core_sch.py`, `tools/vga_buf_sch.py` and `tools/eq_in_sch.py` set their sizes |
-| `layout/` | the Magic script that draws vga_core, its make fragment and picture generator |
+| `layout/` | the Magic script that draws vga_core, the MIM writer it calls, the wiring budget printout, its make fragment and picture generator |
 | `spice/` | the top level `vga` and its wire loads |
-| `benches/` | one ngspice deck a bench, the shared fixture, the PAM4 pattern, block benches |
-| `measure/` | extractors: gain and bandwidth, linearity, PAM4 eye, Vce, start-up |
+| `benches/` | one ngspice deck a bench, the shared fixture, the PAM4 pattern, block benches, the core configuration's deck (`core/`), design runs (`design/`: the code-0 trough) |
+| `measure/` | extractors: gain and bandwidth, linearity, PAM4 eye, Vce, start-up, forward Vbc at the trough |
 | `model/` | the Verilog-A model `vga.va`, its fit, the model bench, the long records and their make fragment |
 | `tools/` | sizing scripts, ladder trim, PAM4 pattern, op probe list, plots, `make bench` |
 | `tests/` | pytest tests of the extractors and generators; `tests/faults/` holds planted faults |
