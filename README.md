@@ -154,7 +154,7 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took CI_TIME on 8 cores on 2026-12-21, with
+A full `.ci/run` in a fresh clone with an empty HOME took 2038 s (34 minutes, over the 30 minutes aimed at) on 8 cores on 2026-12-21, with
 both configurations OPEN. With the drawn core extracted in every bench, the start-up bench takes
 about 4 to 11 minutes a corner and the model bench about 7, run side by side; `make signoff` alone
 took 37 minutes on this machine while other runs shared it.
