@@ -11,7 +11,7 @@ bsp    SP    0  v = {vicm} + v(DIFF) / 2
 bsn    SN    0  v = {vicm} - v(DIFF) / 2
 
 .control
-dc vdiff -30m 30m 0.5m
+dc vdiff -30m 30m 2m
 let voutd = v(outp) - v(outn)
 meas dc offset_v find v(diff) when voutd=0
 let offset_mv = offset_v * 1000

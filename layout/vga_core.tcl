@@ -187,28 +187,29 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
 }
 proc mos_height {name} { return [expr {[device $name w] / [device $name ng] + 1.3}] }
 
-# Kit rppd generator cell, one per distinct size; bar 0 keeps CntB.h1 clean
-proc resistor_cell {w l} {
-    set key [format "%.3f_%.3f" $w $l]
+# Kit rppd or rsil generator cell, one per distinct size; bar 0 keeps CntB.h1 clean
+proc resistor_cell {w l {model rppd}} {
+    set key [format "%s_%.3f_%.3f" $model $w $l]
     if {[info exists ::rcell($key)]} { return $::rcell($key) }
     box values 0 0 0 0
-    magic::gencell sg13g2::rppd tmp_$key w $w l $l bar 0 guard 0
+    magic::gencell sg13g2::$model tmp_$key w $w l $l bar 0 guard 0
     set cell [instance list celldef tmp_$key]
     select cell tmp_$key
     delete
-    # head contact rows sit 0.28 um beyond the body, whose half length is on the grid
-    set ::rhead($cell) [expr {[grid [expr {$l / 2}]] + 0.24}]
+    # head contact rows sit 0.28 um (rppd) or 0.2 um (rsil) beyond the body, whose half
+    # length is on the grid
+    set ::rhead($cell) [expr {[grid [expr {$l / 2}]] + ($model eq "rsil" ? 0.2 : 0.24)}]
     set ::rcell($key) $cell
     return $cell
 }
-proc head {name} { return $::rhead([resistor_cell [device $name w] [device $name l]]) }
+proc head {name} { return $::rhead([resistor_cell [device $name w] [device $name l] [device $name model]]) }
 
 # rppd standing at (xc, yc), its first net at the top head (first 1) or the bottom one (-1).
 # Each head not in skip gives a pin toward its dir; one that would cross the body is first
 # jogged past the right side.
 proc rppd {name xc yc dirs {skip ""} {first 1}} {
     lassign [device $name nets] a b
-    place [resistor_cell [device $name w] [device $name l]] $xc $yc
+    place [resistor_cell [device $name w] [device $name l] [device $name model]] $xc $yc
     set h [head $name]
     set xr [expr {$xc + [device $name w] / 2 + 0.75}]
     set jogs 0
@@ -426,7 +427,7 @@ proc pack {c {trunks ""}} {
 # downward. Returns the x after the last.
 proc kind {name} {
     if {$name eq ""} { return npn }
-    switch [device $name model] { npn13G2 { return npn } rppd { return rppd } cap_cmim { return mim } default { return mos } }
+    switch [device $name model] { npn13G2 { return npn } rppd - rsil { return rppd } cap_cmim { return mim } default { return mos } }
 }
 proc row {items x y {down ""}} {
     set last ""
@@ -444,9 +445,20 @@ proc row {items x y {down ""}} {
                 set x [expr {$x + $::unit}]
             }
             rppd {
-                set dirs [lmap n [lrange [device $name nets] 0 1] { expr {$n in $down ? -1 : 1} }]
+                set nets [lrange [device $name nets] 0 1]
+                set dirs [lmap n $nets { expr {$n in $down ? -1 : 1} }]
+                set first [expr {$flip eq "" ? 1 : $flip}]
                 set xc [expr {$x + [device $name w] / 2 + 0.3}]
-                set x [expr {$x + [rppd $name $xc [expr {$y + [head $name] + 1.1}] $dirs "" [expr {$flip eq "" ? 1 : $flip}]] + 1.2}]
+                set yc [expr {$y + [head $name] + 1.1}]
+                # a head on a band net climbs to Metal5 and is strapped to the band like an emitter
+                set banded [lmap n $nets { if {![info exists ::bands($n)]} continue; set n }]
+                set x [expr {$x + [rppd $name $xc $yc $dirs $banded $first] + 1.2}]
+                foreach n $banded {
+                    set yh [expr {$yc + ($n eq [lindex $nets 0] ? $first : -$first) * [head $name]}]
+                    set half [expr {[device $name w] / 2 - 0.05}]
+                    stack 2 5 [expr {$xc - $half}] [expr {$yh - 0.2}] [expr {$xc + $half}] [expr {$yh + 0.2}]
+                    lappend ::straps($n) [list $xc $yh]
+                }
             }
             mos { set x [expr {$x + [mos $name $x [expr {$y + 0.7}] $down] + 1.6}] }
             mim { set x [expr {$x + [mim $name $x $y] + 1.6}] }
@@ -708,8 +720,18 @@ proc build {} {
     # a quarter pitch either side spaces the Metal5 straps evenly where E1 and E2 run side by
     # side, against their coupling, which the differential half circuit sees twice.
     set dx [expr {$unit / 4}]
-    set pair_items [list [concat [npns [lindex $rows 1] 0 -1 band $dx] [list [list $load_lower -1]]] \
-                         [concat [npns [lindex $rows 0] 1 1 band -$dx] [list $load_upper]]]
+    set pair_items {}
+    # The sense emitters of both rows would cross the other row's collector straps in channel
+    # mid, so the lower row's leave downward into channel lo.
+    foreach r {1 0} flip {0 1} base {-1 1} d [list $dx -$dx] sense {back pin} {
+        lappend pair_items [lmap n [lindex $rows $r] {
+            list $n $flip $base {*}[expr {[regexp {^Qs} $n] ? $sense : [list band $d]}] }]
+    }
+    # the sense units' emitter resistors at the left end, each head of E strapped to its band
+    set sense [lmap s {1 2} { lindex [sided Rs $s] 0 }]
+    lset pair_items 0 [concat [list [list [lindex $sense 1] 1]] [lindex $pair_items 0] [list [list $load_lower -1]]]
+    lset pair_items 1 [concat [list [list [lindex $sense 0] -1]] [lindex $pair_items 1] [list $load_upper]]
+    set sense_down [lmap n $sense { net $n 0 }]
     set xpair 0.5
     set pair_right [measure { row [lindex $pair_items 1] $xpair 0 }]
     lassign [place_columns [expr {$pair_right + 2.0}] $widths] xs xend
@@ -719,9 +741,9 @@ proc build {} {
     # a short track of channel q: diodes, followers, loop sources and zero resistors flipped,
     # follower bases and loop drains up; over them the converters and replica tails, flipped,
     # collectors down, bases and emitters up
-    set lower [lmap s {1 2} { concat [npns [list "" {*}[sided Qd $s]] 1 -1] [npns [sided Qf $s] 1 1] [sided Mp $s] [sided Rz $s] }]
+    set lower [lmap s {1 2} { concat [npns [list "" {*}[sided Qd $s]] 1 -1] [sided Rsd $s] [npns [sided Qf $s] 1 1] [sided Mp $s] [sided Rz $s] }]
     set upper [lmap s {1 2} { concat [npns [list "" {*}[sided Qc $s]] 1 1 band 0] [npns [sided Qr $s] 1 1 back 0 band] [sided Ry $s] }]
-    set loop_down [concat VCC PB [lmap r [members Rz] { net $r 1 }]]
+    set loop_down [concat VCC PB [lmap r [members Rz] { net $r 1 }] {*}[lmap r [members Rsd] { lrange [device $r nets] 0 1 }]]
     set axis [expr {max($xtail / 2.0, 0.8 + [measure { row [lindex $lower 0] 0 0 $loop_down }], 0.8 + [measure { row [lindex $upper 0] 0 0 }])}]
     # the replica columns start over the converters, whose emitters reach EC1 between them
     set converters [measure { row [lindex $upper 0] 0 0 }]
@@ -787,7 +809,7 @@ proc build {} {
     set y [channel lo [expr {$yb + 1.0}]]
     handed lo mid { row [lindex $pair_items 0] $xpair $y [net $load_lower 0] }
     set y [channel mid [expr {$y + 7.2}]]
-    set right [handed mid hi { row [lindex $pair_items 1] $xpair $y [net $load_upper 1] }]
+    set right [handed mid hi { row [lindex $pair_items 1] $xpair $y [concat [net $load_upper 1] $sense_down] }]
     channel hi [expr {$y + 7.2}]
     set ::width [expr {max($::width, $right)}]
 }

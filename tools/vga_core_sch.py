@@ -27,12 +27,19 @@ DRAWING = ROOT / "xschem" / "vga_core.sch"
 SHEET_PER_UM = 257.0
 HEAD_OHM_UM = 70.0
 
+# ---- rsil geometry (kit model) -----------------------------------------------------
+# R = 7 ohm * l / (w + 0.01 um) + 2 * 4.5 ohm*um / w
+RSIL_SHEET = 7.0
+RSIL_HEAD_OHM_UM = 4.5
+RSIL_WIDTH = 2.0
+
 # ---- sizes ----------------------------------------------------------------------------
-LOAD_OHM = 150.0          # Rc: 2.7 mA x 150 ohm = 0.40 V from VTOP
+LOAD_OHM = 141.5          # Rc: 0.31 V from VTOP at 2.2 mA of main current
 DEGENERATION_OHM = 233.0  # Re at code 0, for 0 dB through the buffer
 PAIR_UNITS = 12           # main units a side
-SENSE_UNITS = 4           # sense units a side, f = 4/16
-DIODE_UNITS = 4           # replica diodes a side, at the density of the sense units
+SENSE_UNITS = 4           # sense units a side
+SENSE_OHM = 7.0           # rsil under the sense units and the diode bank: Vt/6 at 0.6 mA
+DIODE_UNITS = 4           # replica diodes a side, at the sense units' density
 CONVERTER_UNITS = 8       # converter units a side
 SWITCH_SHARE = 0.6        # main switch on-resistance as a share of its branch
 REFERENCE_SWITCH = (40.0, 150.0)   # vga_bias holds w = 40 um at 150 ohm
@@ -104,6 +111,12 @@ def resistor(ohms, width=0.0):
     return {"w": f"{width:g}e-6", "l": f"{length:.3f}e-6"}
 
 
+def silicided(ohms):
+    """Width and length of one rsil at RSIL_WIDTH."""
+    length = (ohms - 2 * RSIL_HEAD_OHM_UM / RSIL_WIDTH) * (RSIL_WIDTH + 0.01) / RSIL_SHEET
+    return {"w": f"{RSIL_WIDTH:g}e-6", "l": f"{length:.3f}e-6"}
+
+
 def transistor(width, length, fingers=1):
     return {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}
 
@@ -138,6 +151,7 @@ def sizes():
         for group in ("Qm", "Qs", "Qd", "Qc", "Qf", "Qx", "Qr"):
             values[f"{group}{side}"] = {"Nx": "1"}
         values[f"Rc{side}"] = resistor(LOAD_OHM)
+        values[f"Rs{side}"] = values[f"Rsd{side}"] = silicided(SENSE_OHM)
 
         # static tails and correction
         values[f"Mt{side}"] = transistor(round(static_width, 2), STATIC_LENGTH, max(1, round(static_width / 4)))

@@ -33,7 +33,8 @@ T {follower and replica currents} 845 2085 0 0 0.2 0.2 {}
 T {long: ratio matching} 1125 1405 0 0 0.2 0.2 {}
 T {750 ohm, wide for matching} 1015 1745 0 0 0.2 0.2 {}
 T {five times MP_REF_FEED} 1485 1405 0 0 0.2 0.2 {}
-T {ladder switch replica, 4 x area} 1485 1785 0 0 0.2 0.2 {}
+T {ladder switch replica: three in series,} 1485 1785 0 0 0.2 0.2 {}
+T {three in parallel against the Vth draw} 1485 1805 0 0 0.2 0.2 {}
 T {50 uA tail} 1975 1405 0 0 0.2 0.2 {}
 T {large pair: low offset, bulk at tail} 1860 1530 0 0 0.2 0.2 {}
 T {degenerated mirror loads} 2125 1885 0 0 0.2 0.2 {}
@@ -115,10 +116,16 @@ C {lab_wire.sym} 980 1900 0 0 {name=l32 sig_type=std_logic lab=emitter_copy}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 1420 0 0 {name=MP_REF_FEED l=4u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1000 1700 0 0 {name=R_REFERENCE w=4e-6 l=11.34e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1420 0 0 {name=MP_SWITCH_FEED l=2u w=640u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1800 0 0 {name=M_SWITCH l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1750 0 0 {name=M_SWITCH_A[2:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1810 0 0 {name=M_SWITCH_B[2:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1870 0 0 {name=M_SWITCH_C[2:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1390 1780 0 1 {name=l51 sig_type=std_logic lab=switch_a[2:0]}
+C {lab_pin.sym} 1390 1840 0 1 {name=l52 sig_type=std_logic lab=switch_b[2:0]}
+C {lab_pin.sym} 1430 1750 0 1 {name=l53 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 1430 1870 0 1 {name=l54 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 1070 1420 0 1 {name=l33 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1430 1420 0 1 {name=l34 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1430 1800 0 1 {name=l35 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 1430 1810 0 1 {name=l35 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 1000 1560 0 1 {name=l36 sig_type=std_logic lab=reference_top}
 C {lab_pin.sym} 1360 1560 0 1 {name=l37 sig_type=std_logic lab=switch_drain}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1830 1420 0 0 {name=MP_TAIL l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -245,14 +252,21 @@ N 720 2130 720 2300 {}
 N 720 1900 1360 1900 {}
 N 1000 1420 1070 1420 {}
 N 1360 1420 1430 1420 {}
-N 1360 1800 1430 1800 {}
+N 1360 1750 1430 1750 {}
+N 1360 1810 1430 1810 {}
+N 1360 1870 1430 1870 {}
+N 1360 1780 1390 1780 {}
+N 1360 1840 1390 1840 {}
 N 1000 1300 1000 1390 {}
 N 1000 1450 1000 1670 {}
 N 1000 1730 1000 1900 {}
 N 1360 1300 1360 1390 {}
-N 1360 1450 1360 1770 {}
-N 1360 1830 1360 1900 {}
-N 1240 1800 1320 1800 {}
+N 1360 1450 1360 1720 {}
+N 1240 1800 1300 1800 {}
+N 1300 1750 1300 1870 {}
+N 1300 1750 1320 1750 {}
+N 1300 1810 1320 1810 {}
+N 1300 1870 1320 1870 {}
 N 960 1420 940 1420 {}
 N 940 1420 940 1500 {}
 N 1320 1420 1300 1420 {}
