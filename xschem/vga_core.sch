@@ -41,28 +41,28 @@ C {lab_pin.sym} 2780 30 0 0 {name=l219 lab=ES2}
 C {lab_pin.sym} 2780 -150 0 0 {name=l220 lab=SD2}
 C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.132e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.599e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.202e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.37u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.202e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.080e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.080e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.159e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.159e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.413e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=23.18u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.413e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.816e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.81u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.816e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.351e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=38.35u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.351e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.976e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=49.89u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.976e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.597e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.195e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.39u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.195e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.069e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.34u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.069e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.152e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18.18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.152e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.407e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=23.24u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.407e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.808e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.92u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.808e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.344e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=38.53u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.344e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.968e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=50.17u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.968e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3140 0 0 1 {name=Qm2[11:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[3:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -76,28 +76,28 @@ C {sg13g2_pr/npn13G2.sym} 900 1400 0 1 {name=Qf1[3:0] model=npn13G2 spiceprefix=
 C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1100 2060 0 0 {name=Qr1[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.163e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.229e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=68.23u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.229e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.896e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=85.82u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.896e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.803e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=108.85u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.803e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.917e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=139.09u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.917e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.208e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=178.86u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.208e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.655e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=230.11u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.655e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.210e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=299.31u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.210e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.162e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.220e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=68.32u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.220e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.883e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=86.04u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.883e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.795e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=109.07u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.795e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.909e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=139.44u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.909e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.199e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=179.52u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.199e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.647e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=231.16u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.647e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.201e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=301.04u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.201e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=132u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
