@@ -239,7 +239,8 @@ proc mim {name x0 y0} {
     place [mim_cell $w [device $name l]] [expr {$xc - $w / 2}] [expr {$yc - [device $name l] / 2}]
     set xt [expr {$xc - $hx - 0.8}]
     stack 2 6 [expr {$xt - 2.0}] [expr {$yc - 1.0}] $xt [expr {$yc + 1.0}]
-    rect m6 $xt [expr {$yc - 1.0}] [expr {$xc - $w / 2 + 0.2}] [expr {$yc + 1.0}]
+    # the kit plate stands up to 0.55 um inside the MIM edge, so the tab runs onto it
+    rect m6 $xt [expr {$yc - 1.0}] [expr {$xc - $w / 2 + 0.6}] [expr {$yc + 1.0}]
     pin $top [expr {$xt - 1.0}] [expr {$yc + 0.85}] 1
     set xb [expr {$xc + $hx}]
     rect m5 $xb [expr {$yc - 0.5}] [expr {$xb + 1.5}] [expr {$yc + 0.5}]
@@ -871,7 +872,8 @@ proc route {} {
     set ends {}
     foreach c [array names ::chanpins] {
         lassign [pack $c $trunks] tracks height
-        if {[info exists ::chanh($c)] && $height > $::chanh($c) + 0.65} { error "channel $c needs $height um" }
+        # a dry pass may grow a channel; the drawing pass must fit the last dry one
+        if {!$::dry && [info exists ::chanh($c)] && $height > $::chanh($c) + 0.65} { error "channel $c needs $height um" }
         set ::chanh($c) [expr {max($height, [info exists ::chanh($c)] ? $::chanh($c) : 0)}]
         if {$::dry} continue
         dict for {n t} $tracks {
@@ -976,7 +978,8 @@ gds readonly true
 gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 gds read $out_mim
 load $top -silent
-foreach pass {1 0} {
+# two dry passes: the second sizes the channels again with the rows that the first spaced
+foreach pass {1 1 0} {
     set dry $pass
     set m4 {}
     array unset track

@@ -34,12 +34,12 @@ RSIL_HEAD_OHM_UM = 4.5
 RSIL_WIDTH = 2.0
 
 # ---- sizes ----------------------------------------------------------------------------
-LOAD_OHM = 141.5          # Rc: 0.31 V from VTOP at 2.2 mA of main current
+LOAD_OHM = 150.0          # Rc: 0.32 V from VTOP at 2.1 mA of main current
 DEGENERATION_OHM = 233.0  # Re at code 0, for 0 dB through the buffer
 PAIR_UNITS = 12           # main units a side
-SENSE_UNITS = 4           # sense units a side
-SENSE_OHM = 7.0           # rsil under the sense units and the diode bank: Vt/6 at 0.6 mA
-DIODE_UNITS = 4           # replica diodes a side, at the sense units' density
+SENSE_UNITS = 5           # sense units a side
+SENSE_OHM = 7.0           # rsil under the sense units and the diode bank: Vt/5 at 0.74 mA
+DIODE_UNITS = 5           # replica diodes a side, at the sense units' density
 CONVERTER_UNITS = 8       # converter units a side
 SWITCH_SHARE = 0.6        # main switch on-resistance as a share of its branch
 REFERENCE_SWITCH = (40.0, 150.0)   # vga_bias holds w = 40 um at 150 ohm
@@ -63,7 +63,7 @@ BYPASS_SWITCH_WIDTH = 500.0   # um, finger bypass switch on G1; the replica's is
 EC_SINK_CURRENT = 1.0     # mA a side from EC, raises the converter current and the loop fraction
 LOOP_DIODE_WIDTH = 12.0   # um, Mpb at 0.2 mA
 LOOP_LENGTH = 0.45        # um, loop source and its diode
-COMP_CAP = 300.0          # fF on Y at codes 0 and 1, where the loop fraction is highest
+COMP_CAP = 600.0          # fF on Y at codes 0 and 1: settles the code-0 step, where the loop fraction is highest
 COMP_OHM = 50.0           # ohm in series, a zero below the crossover
 COMP_SWITCH_WIDTH = 60.0  # um, compensation switch on GB2
 DRIVER_UNITS = 4          # GT follower units a side

@@ -29,8 +29,8 @@ C {opin.sym} 3600 1600 0 0 {name=p18 lab=GT2}
 C {ipin.sym} 1000 2060 0 0 {name=p19 lab=GR1}
 C {ipin.sym} 3340 2060 0 1 {name=p20 lab=GR2}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Qm1[11:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qs1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 700 -180 0 0 {name=Qd1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qs1[4:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 -180 0 0 {name=Qd1[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rsil.sym} 720 60 0 0 {name=Rs1 w=2e-6 l=0.718e-6 model=rsil body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 720 -120 0 0 {name=Rsd1 w=2e-6 l=0.718e-6 model=rsil body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 2820 60 0 1 {name=Rs2 w=2e-6 l=0.718e-6 model=rsil body=VEE spiceprefix=X b=0 m=1}
@@ -39,34 +39,34 @@ C {lab_pin.sym} 760 30 0 1 {name=l217 lab=ES1}
 C {lab_pin.sym} 760 -150 0 1 {name=l218 lab=SD1}
 C {lab_pin.sym} 2780 30 0 0 {name=l219 lab=ES2}
 C {lab_pin.sym} 2780 -150 0 0 {name=l220 lab=SD2}
-C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.132e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=Rc1 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=Mt1[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.597e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.195e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.39u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.195e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.069e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.34u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.069e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.152e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=18.18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.152e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.407e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=23.24u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.407e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.808e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.92u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.808e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.344e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=38.53u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.344e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.968e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=50.17u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.968e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1000 265 0 0 {name=Re0 w=8e-6 l=6.731e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 160 0 0 {name=Ra1 w=8e-6 l=5.293e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=Ms1 l=0.45u w=11.19u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 360 0 0 {name=Rb1 w=8e-6 l=5.293e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 160 0 0 {name=Ra2 w=8e-6 l=4.149e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 260 0 0 {name=Ms2 l=0.45u w=14.08u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1440 360 0 0 {name=Rb2 w=8e-6 l=4.149e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 160 0 0 {name=Ra3 w=8e-6 l=3.216e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 260 0 0 {name=Ms3 l=0.45u w=17.85u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=Rb3 w=8e-6 l=3.216e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 160 0 0 {name=Ra4 w=8e-6 l=2.459e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 260 0 0 {name=Ms4 l=0.45u w=22.79u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 360 0 0 {name=Rb4 w=8e-6 l=2.459e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 160 0 0 {name=Ra5 w=8e-6 l=1.851e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 260 0 0 {name=Ms5 l=0.45u w=29.32u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 360 0 0 {name=Rb5 w=8e-6 l=1.851e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 160 0 0 {name=Ra6 w=8e-6 l=1.380e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 260 0 0 {name=Ms6 l=0.45u w=37.69u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 360 0 0 {name=Rb6 w=8e-6 l=1.380e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2540 160 0 0 {name=Ra7 w=8e-6 l=0.997e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 260 0 0 {name=Ms7 l=0.45u w=49.06u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2540 360 0 0 {name=Rb7 w=8e-6 l=0.997e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2840 0 0 1 {name=Qs2[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3140 0 0 1 {name=Qm2[11:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 3120 -200 0 0 {name=Rc2 w=8e-6 l=4.132e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2840 -180 0 1 {name=Qd2[4:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 3120 -200 0 0 {name=Rc2 w=8e-6 l=4.397e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3140 560 0 1 {name=Mt2[3:0] l=0.5u w=4.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=Mpb l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1660 0 0 {name=Mnb l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -76,28 +76,28 @@ C {sg13g2_pr/npn13G2.sym} 900 1400 0 1 {name=Qf1[3:0] model=npn13G2 spiceprefix=
 C {sg13g2_pr/rppd.sym} 880 1250 0 0 {name=Rfd1 w=2e-6 l=3.230e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 1800 0 0 {name=Mf1 l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1100 2060 0 0 {name=Qr1[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.162e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.220e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=68.32u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.220e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.883e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=86.04u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.883e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.795e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=109.07u ng=22 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.795e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.909e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=139.44u ng=28 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.909e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.199e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=179.52u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.199e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.647e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=231.16u ng=46 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.647e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.201e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=301.04u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.201e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1765 0 0 {name=Rr0 w=2e-6 l=3.229e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 1660 0 0 {name=Rra1 w=2e-6 l=6.337e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1760 0 0 {name=Mrs1 l=0.45u w=67.11u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1620 1860 0 0 {name=Rrb1 w=2e-6 l=6.337e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1840 1660 0 0 {name=Rra2 w=2e-6 l=4.978e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1760 0 0 {name=Mrs2 l=0.45u w=84.49u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1840 1860 0 0 {name=Rrb2 w=2e-6 l=4.978e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 1660 0 0 {name=Rra3 w=2e-6 l=3.870e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1760 0 0 {name=Mrs3 l=0.45u w=107.08u ng=21 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2060 1860 0 0 {name=Rrb3 w=2e-6 l=3.870e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2280 1660 0 0 {name=Rra4 w=2e-6 l=2.971e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1760 0 0 {name=Mrs4 l=0.45u w=136.76u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2280 1860 0 0 {name=Rrb4 w=2e-6 l=2.971e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1660 0 0 {name=Rra5 w=2e-6 l=2.249e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2480 1760 0 0 {name=Mrs5 l=0.45u w=175.95u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 1860 0 0 {name=Rrb5 w=2e-6 l=2.249e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 1660 0 0 {name=Rra6 w=2e-6 l=1.689e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1760 0 0 {name=Mrs6 l=0.45u w=226.13u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2720 1860 0 0 {name=Rrb6 w=2e-6 l=1.689e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 1660 0 0 {name=Rra7 w=2e-6 l=1.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 1760 0 0 {name=Mrs7 l=0.45u w=294.34u ng=59 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 1860 0 0 {name=Rrb7 w=2e-6 l=1.235e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 3240 1500 0 1 {name=Qc2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3240 1300 0 1 {name=Mp2 l=0.45u w=132u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3440 1400 0 0 {name=Qf2[3:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -697,14 +697,16 @@ N 3620 2900 3620 2970 {}
 N 3620 3030 3620 3200 {}
 N 3620 2900 3680 2900 {}
 T {---- signal path: pair, degeneration ladder, loads ----} 160 -500 0 0 0.35 0.35 {}
-T {load, 2.7 mA x 150 ohm} 180 -290 0 0 0.2 0.2 {}
-T {= 0.40 V below VTOP} 180 -270 0 0 0.2 0.2 {}
-T {main units, 0.25 mA each} 190 30 0 0 0.2 0.2 {}
-T {sense units, f = 4/16} 740 40 0 0 0.2 0.2 {}
+T {load, 2.1 mA x 150 ohm} 180 -290 0 0 0.2 0.2 {}
+T {= 0.32 V below VTOP} 180 -270 0 0 0.2 0.2 {}
+T {main units, 0.18 mA each} 190 30 0 0 0.2 0.2 {}
+T {sense units, f = 0.26;} 740 40 0 0 0.2 0.2 {}
+T {Rs, rsil: Vt/5 at 0.74 mA} 740 60 0 0 0.2 0.2 {}
 T {replica diodes at} 760 -140 0 0 0.2 0.2 {}
-T {the pair's density} 760 -120 0 0 0.2 0.2 {}
-T {tail fingers, 3 x 1 mA,} 450 600 0 0 0.2 0.2 {}
-T {Vds down to 0.35 V} 450 620 0 0 0.2 0.2 {}
+T {the sense units' density,} 760 -120 0 0 0.2 0.2 {}
+T {behind Rsd = Rs} 760 -100 0 0 0.2 0.2 {}
+T {static tails, 0.3 mA a side} 450 600 0 0 0.2 0.2 {}
+T {from the reference} 450 620 0 0 0.2 0.2 {}
 T {Re at code 0:} 1015 450 0 0 0.2 0.2 {}
 T {0 dB through} 1015 470 0 0 0.2 0.2 {}
 T {the buffer} 1015 490 0 0 0.2 0.2 {}
@@ -714,14 +716,14 @@ T {---- correction: converters, replica ladder, tail drive ----} 160 1000 0 0 0.
 T {loop current mirror, 0.2 mA} 450 1200 0 0 0.2 0.2 {}
 T {2 units of NB_CORE} 450 1720 0 0 0.2 0.2 {}
 T {converters, held current} 1140 1540 0 0 0.2 0.2 {}
-T {loop current = one tail finger} 1140 1210 0 0 0.2 0.2 {}
-T {gate drivers into the tail gates} 700 1460 0 0 0.2 0.2 {}
-T {drops 0.3 V, Vce under 1.5 V} 580 1170 0 0 0.2 0.2 {}
-T {driver sink, 10 units} 660 1860 0 0 0.2 0.2 {}
-T {replica of one tail finger;} 1140 2110 0 0 0.2 0.2 {}
+T {loop source: replica and EC sink, 2.2 mA} 1140 1210 0 0 0.2 0.2 {}
+T {followers onto GT} 700 1460 0 0 0.2 0.2 {}
+T {drops 0.45 V, Vce under 1.5 V} 580 1170 0 0 0.2 0.2 {}
+T {follower sink, 1 mA} 660 1860 0 0 0.2 0.2 {}
+T {replica units, 3 x 0.4 mA;} 1140 2110 0 0 0.2 0.2 {}
 T {GR is joined to GT at the top level} 1140 2130 0 0 0.2 0.2 {}
-T {replica ladder: main ladder x 3 x 0.75;} 1635 1950 0 0 0.2 0.2 {}
-T {replica switches at 1.3 x their scaled width (85 % correction)} 1635 1970 0 0 0.2 0.2 {}
+T {replica ladder: main ladder x 2, six fingers over three units;} 1635 1950 0 0 0.2 0.2 {}
+T {replica switches at 5 % of their branch} 1635 1970 0 0 0.2 0.2 {}
 T {---- switch drivers: ladder switch gates at VGON or VEE ----} 160 2500 0 0 0.35 0.35 {}
 T {input inverters, minimum size} 260 3240 0 0 0.2 0.2 {}
 T {output inverters on VGON: the switch gate is VGON when on} 760 3240 0 0 0.2 0.2 {}
@@ -756,7 +758,7 @@ C {lab_pin.sym} 1020 3950 0 1 {name=l173 lab=VEE}
 C {lab_pin.sym} 1020 3980 0 1 {name=l174 lab=VEE}
 C {lab_pin.sym} 1200 3920 0 1 {name=l175 lab=Y1}
 C {sg13g2_pr/rppd.sym} 1200 3950 0 0 {name=Rz1 w=8e-6 l=1.284e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1200 4010 0 0 {name=Cz1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 4010 0 0 {name=Cz1 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 4100 0 0 {name=Mz1 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 4100 0 0 {name=l176 lab=GB2}
 C {lab_pin.sym} 1200 4100 0 1 {name=l177 lab=VEE}
@@ -790,7 +792,7 @@ C {lab_pin.sym} 2820 3950 0 1 {name=l194 lab=VEE}
 C {lab_pin.sym} 2820 3980 0 1 {name=l195 lab=VEE}
 C {lab_pin.sym} 3000 3920 0 1 {name=l196 lab=Y2}
 C {sg13g2_pr/rppd.sym} 3000 3950 0 0 {name=Rz2 w=8e-6 l=1.284e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3000 4010 0 0 {name=Cz2 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 4010 0 0 {name=Cz2 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2980 4100 0 0 {name=Mz2 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 4100 0 0 {name=l197 lab=GB2}
 C {lab_pin.sym} 3000 4100 0 1 {name=l198 lab=VEE}
