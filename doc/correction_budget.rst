@@ -9,17 +9,26 @@ drystep-vga correction budget
 1. Correction path
 ==================
 
-Each side of the pair has twelve main units and four sense units on its emitter node E. The
-sense collectors feed four replica diodes from VCC at the pair's current density, so the diode
-node S carries the branch's Vbe with its emitter-resistance part. Eight converter units follow S
-onto EC, and the switched replica of the degeneration ladder between EC1 and EC2 turns the
+Each side of the pair has twelve main units on its emitter node E and five sense units whose
+emitters join on ES, which a 7 ohm rsil resistor Rs ties to E. The sense collectors feed five
+replica diodes from VCC, whose emitters join on SD and reach the diode node S through an equal
+resistor Rsd. Sense units and diodes carry the same current at the same density, so VCC - S
+equals INP - E, the branch's Vbe with its emitter-resistance part. Eight converter units follow
+S onto EC, and the switched replica of the degeneration ladder between EC1 and EC2 turns the
 difference into a current.
 
+Rs drops about Vt/5 at the sense current (5.2 mV at 0.74 mA, op at typical), so the sense
+fraction f is 0.26 rather than the 0.29 of the unit ratio (5 of 17), and an area draw of a
+sense or main unit moves f only by 1/(1 + I_s Rs / Vt) of what it would move undegenerated. The
+load is 150 ohm, so that (1 - f) Rc keeps the gain. Rs and Rsd are rsil because its sheet
+resistance rises with temperature nearly as Vt does (3100 against 3300 ppm/K), which holds
+I_s Rs / Vt and with it f over temperature.
+
 The converter loop holds the converter current constant. The loop source Mp feeds the converter
-collectors at Y, four follower units drive the gate node GT, and four npn13G2 replica units Qr
-on GT take the replica current at EC. Eight npn13G2 correction fingers Qx on the same GT carry
+collectors at Y, four follower units drive the gate node GT, and three npn13G2 replica units Qr
+on GT take the replica current at EC. Six npn13G2 correction fingers Qx on the same GT carry
 twice the replica current into E, which lowers the opposite branch's emitter current as the
-correction needs. Fingers and replica units are one device at one current (0.3 mA) behind
+correction needs. Fingers and replica units are one device at one current (0.4 mA) behind
 emitter resistors that drop 0.1 V, so their ratio holds over process and temperature. Their Vce
 differ (E against EC), which the kit's npn13G2 follows within 0.5 % down to 0.25 V (tool notes).
 
@@ -31,7 +40,8 @@ each tail, and the correction rides on them.
 Two parts follow the gain word. From code 2 up, G1 closes a MIM across each emitter resistor of
 the fingers and of the replica, so the loop's transconductor keeps its resistor ratio at 100 MHz
 and its full gm above 1 GHz. At codes 0 and 1, where the replica ladder is largest and the loop
-fraction highest, GB2 closes a 50 ohm and 300 fF series RC on Y.
+fraction highest, GB2 closes a 50 ohm and 600 fF series RC on Y; with the core drawn, 300 fF
+left the code-0 step ringing and the code-0 PAM4 eye at 41 % (typical), 600 fF gives 66 %.
 
 2. Bandwidth budget at slow_hot
 ===============================
@@ -92,9 +102,9 @@ kept: the margin under 55 mW is too small for the gain it buys.
 ============================
 
 Four circuits were measured on the same runs: the landed hv NMOS loop, the high-gain npn loop as
-first cut (A), the ratio-defined loop (B, doc/failures.rst 8.5) and the committed npn loop,
-which is A with eight fingers and four replica units at 0.3 mA. The table below lists them,
-all schematic. "dm" and "cm" are the converter probe with both sides broken, differential and
+first cut (A), the ratio-defined loop (B, doc/failures.rst 8.5) and the npn loop as it stands,
+which is A with six fingers and three replica units at 0.4 mA, before the sense degeneration of
+section 1 was added. The table below lists them, all schematic. "dm" and "cm" are the converter probe with both sides broken, differential and
 common mode (stb bench).
 
 .. list-table::
@@ -105,7 +115,7 @@ common mode (stb bench).
      - Landed hv NMOS loop
      - A, first cut
      - B, ratio loop
-     - Committed
+     - A, 6 + 3 units
    * - Code 7 at slow_hot
      - 12.59 dB, 4.71 GHz
      - 13.76 dB, 5.87 GHz
@@ -155,15 +165,16 @@ common mode (stb bench).
 A second sizing of A (eight diodes, twelve converters, eight fingers and four replica units at
 0.26 mA, 0.2 V emitter drop, 0.6 mA of static tail) reached 2.15 mV and 0.96 %, but lost the
 gain at slow_hot (0.44 to 0.48 dB) and 0.2 GHz there, because the larger emitter drop and the
-higher Y left Mp little room at 2.375 V. The committed sizing keeps A's emitter drop and sense
+higher Y left Mp little room at 2.375 V. The 6 + 3 sizing keeps A's emitter drop and sense
 chain and splits only the fingers and replica into more units.
 
 4. Offset and gain mismatch
 ===========================
 
-The table below splits the mismatch of the committed circuit at code 7 by device group. Each
-figure is a 40-sample mm run at typical on the schematic with every instance outside the group
-held at nominal (``mm_ok=0``); the groups add roughly as root sum of squares.
+The table below splits the mismatch of the circuit at code 7 by device group. Each figure is a
+40-sample mm run at typical on the schematic with every instance outside the group held at
+nominal (``mm_ok=0``); the groups add roughly as root sum of squares. A 40-sample sigma is known
+to about 18 % either way at 90 %, so the whole circuit is also given over 400 samples.
 
 .. list-table::
    :header-rows: 1
@@ -173,56 +184,68 @@ held at nominal (``mm_ok=0``); the groups add roughly as root sum of squares.
      - Units a side
      - Offset sigma (mV)
      - Gain sigma/mean (%)
-   * - Pair, main and sense units
-     - 12 and 4
-     - 1.12
-     - 0.88
-   * - Sense chain: replica diodes and converters
-     - 4 and 8
-     - 2.51
-     - 0.37
+   * - Pair: main and sense units, Rs
+     - 12 and 5
+     - 1.10
+     - 0.55
+   * - Sense chain: replica diodes, Rsd and converters
+     - 5 and 8
+     - 2.10
+     - 0.23
    * - Correction: fingers, replica units, their resistors, bypass and EC sinks
      - 6 and 3
-     - 1.49
-     - 0.54
+     - 1.51
+     - 0.61
    * - Loop: loop source and its bias, followers, compensation
      - 1 to 4
-     - 1.67
-     - 0.10
-   * - Static tails
+     - 1.69
+     - 0.11
+   * - Static tails and their bias
      - 4
      - 0.13
-     - 0.01
-   * - Ladders, switches and loads
+     - 0.16
+   * - Ladders, switches, drivers and loads
      -
-     - 0.25
+     - 0.24
      - 0.23
-   * - vga_bias, vga_cmota, vga_buf
+   * - vga_bias, vga_cmota, vga_buf, eq_in
      -
-     - 0.46
-     - 0.40
+     - 0.49
+     - 0.26
    * - Root sum of squares
      -
-     - 3.59
-     - 1.19
-   * - Whole circuit, schematic
+     - 3.33
+     - 0.93
+   * - Whole circuit, schematic, 40 samples
      -
-     - 3.72
-     - 1.08
-   * - Whole circuit, extracted core (sign-off)
+     - 3.16
+     - 0.93
+   * - Whole circuit, schematic, 400 samples
      -
-     - 3.22
-     - 0.96
+     -
+     - 0.87
+   * - Whole circuit, extracted core (sign-off), 40 samples
+     -
+     - 2.81
+     - 0.99
+   * - Whole circuit, extracted core (sign-off, gain_mismatch_wide), 400 samples
+     -
+     - 3.26
+     - 0.89
+
+Before the sense degeneration the same split gave the pair 0.88 %, the sense chain 0.37 % and
+the three cells 0.40 %, 1.19 % in all, and the whole circuit 1.04 % over 400 extracted samples
+(doc/failures.rst, 9). The 7 ohm rsil under five sense units makes an area draw move f by about
+0.8 of its undegenerated share, and the fifth unit shrinks each unit's share; the 3 x 3 VGON
+replica switch took the vga_bias share down. The correction group now leads with the pair.
 
 The offset does not close. With the loop fraction near one, every Vbe draw of the sense chain
-reaches the input one for one: four diodes and eight converters a side give 2.6 mV x
-sqrt(2/4 + 2/8), about 2.25 mV, near the measured 2.51 mV. The loop source's draw lands in the
-replica's static current and twice in the fingers (1.67 mV). The second sizing of section 3
-(eight diodes, twelve converters, eight fingers at a 0.2 V emitter drop) brought the sum to
-2.15 mV and lost the hot gain. The landed hv NMOS loop kept a fraction of 0.6 to 0.8, which
-attenuated the same draws, and gave 2.28 mV. The gain mismatch is led by the pair's sense share
-(0.88 %), whose four sense units set (1 - f), and meets 1 % on the extracted sign-off run but not
-on the schematic's draws.
+reaches the input one for one: five diodes and eight converters a side give 2.6 mV x
+sqrt(2/5 + 2/8), about 2.1 mV, as measured. The loop source's draw lands in the replica's static
+current and twice in the fingers (1.69 mV). The second sizing of section 3 (eight diodes, twelve
+converters, eight fingers at a 0.2 V emitter drop) brought the sum to 2.15 mV and lost the hot
+gain. The landed hv NMOS loop kept a fraction of 0.6 to 0.8, which attenuated the same draws,
+and gave 2.28 mV.
 
 5. Code-7 gain error hot and cold
 =================================
@@ -242,7 +265,8 @@ about 4 %, which the sensitivity above turns into about 0.2 dB. The static tail 
 from the reference, so r' follows the corner only through Vt and re, which the replica diodes
 carry at the pair's density. The replica switches are 5 % of their branch, so their Vgs at EC,
 which the VGON hold does not set, hardly enters the replica's value. Code 7 then stays between
-13.76 and 14.00 dB over the five corners on the schematic (13.74 and 13.99 dB extracted).
+13.77 and 14.01 dB over the five corners on the schematic (13.75 and 13.99 dB extracted, 2026-12-21
+sign-off and ``make schematic`` runs).
 
 6. Power
 ========
@@ -262,7 +286,9 @@ The figures above come from these runs on 2026-12-21:
 - candidates: the same ac, stb (``--corner slow_hot`` and ``fast_cold``), mm (``--corner typ
   --samples 40``), pwr and trough (``benches/design/design.toml``, ``--corner slow``) benches on
   each candidate's netlist in a scratch copy, schematic;
-- group split: mm at typ with 40 samples in a scratch copy, with ``mm_ok=0`` on every instance
-  outside the group;
-- committed circuit: ``signoff sim signoff/drystep.toml ac dc mm stb pwr op tran startup model
-  --schematic`` and the sign-off runs named in the README.
+- group split of section 4: ``signoff sim signoff/drystep.toml mm --corner typ --samples 40
+  --schematic`` in a scratch copy of this circuit, with ``mm_ok=0`` on every instance outside
+  the group (23:14 to 23:17);
+- sense degeneration and Y compensation of sections 1 and 4: the ac, stb, tran and op benches
+  of the extracted core at every corner, and mm on 400 samples, on scratch copies (doc/failures.rst, 9);
+- this circuit: ``make schematic`` and the sign-off runs named in the README.

@@ -13,7 +13,7 @@ drystep-vga is a linear variable-gain amplifier for one lane of an optical recei
 SG13G2. It takes the differential output of a transimpedance amplifier, amplifies it by 0 to
 14 dB in eight 2 dB codes, and drives the input stage of the equalizer through emitter
 followers. The gain is set by a 7-bit thermometer word. The IP runs from a single 2.375 to
-2.625 V supply over 0 to 85 C and uses npn13G2 transistors, sg13_hv MOS, rppd resistors and MIM
+2.625 V supply over 0 to 85 C and uses npn13G2 transistors, sg13_hv MOS, rppd and rsil resistors and MIM
 capacitors.
 
 The gain stage is an emitter-degenerated npn13G2 pair with a tapped rppd degeneration ladder.
@@ -63,9 +63,10 @@ with wires and with its unit groups as arrayed instances. The top level ``vga`` 
        loop holds the on-resistance of a copy of the ladder switch, at the pair's emitter common
        mode, by setting the switch gate rail VGON.
    * - vga_core
-     - The degenerated pair (twelve main and four sense units a side), four static hv NMOS tails
-       a side on a reference gate, the seven-tap ladder with its switches and drivers, the
-       correction (four replica diodes, eight converters, the switched replica ladder, the
+     - The degenerated pair (twelve main and five sense units a side, the sense units behind a
+       7 ohm rsil resistor), four static hv NMOS tails a side on a reference gate, the seven-tap
+       ladder with its switches and drivers, the correction (five replica diodes behind an equal
+       resistor, eight converters, the switched replica ladder, the
        converter loop with three npn13G2 replica units, four followers and six npn13G2
        correction fingers a side, with their emitter resistors and code-switched bypass) and the
        150 ohm rppd collector loads from VTOP.
@@ -148,6 +149,13 @@ The IP is specified and simulated under the conditions in the table below.
      -
      - 100
      -
+   * - Supply rise time, 0 V to VCC (us)
+     - 2
+     -
+     -
+
+A faster rise (for example the 100 ns ramp of the start-up bench) takes the GT followers'
+collector-emitter voltage above 1.5 V at 2.625 V while the bias starts, which fails the Vce row.
 
 The corners of the sign-off tie the supply to the process, as the next table shows. The
 project's own supply and input common-mode rows, listed in the README, run each corner at both
@@ -194,7 +202,8 @@ ends of those ranges as well.
 The table below gives every row of the specification with its limit, its typical figure and
 its worst figure over the five corners, with the corner of the worst. The sign-off judges the
 extracted figures; the schematic ones are given beside them where they were run. Offset and gain
-mismatch are 40 fixed-seed mismatch samples at typical. "Open" marks a row that is not met; such
+mismatch are 40 fixed-seed mismatch samples at typical, and the project's row
+gain_mismatch_wide runs the same bench on 400 fixed-seed samples. "Open" marks a row that is not met; such
 rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
 
 .. list-table::
@@ -209,73 +218,91 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - State
    * - Gain step error
      - at most 0.3 dB
-     - 0.006 dB
-     - 0.046 dB (fast)
+     - 0.004 dB
+     - 0.047 dB (fast)
      - extracted
      - met
    * - 
      -
-     - 0.000 dB
-     - 0.041 dB (slow_hot)
+     - 0.006 dB
+     - 0.040 dB (slow_hot)
      - schematic
      - met
    * - Gain error, 0 to 14 dB
      - at most 0.3 dB
-     - 0.014 dB
-     - 0.256 dB (fast)
+     - 0.008 dB
+     - 0.254 dB (slow_hot)
      - extracted
      - met
    * - 
      -
-     - 0.000 dB
-     - 0.239 dB (fast)
+     - 0.012 dB
+     - 0.233 dB (slow_hot)
      - schematic
      - met
    * - -3 dB bandwidth, every code
      - at least 6 GHz
-     - 6.69 GHz
-     - 5.09 GHz (slow_hot)
+     - 6.39 GHz
+     - 4.82 GHz (slow_hot)
      - extracted
      - open
    * - 
      -
-     - 7.91 GHz
-     - 6.10 GHz (slow_hot)
+     - 7.72 GHz
+     - 5.92 GHz (slow_hot)
      - schematic
-     - met
+     - open
    * - Linearity error, 800 mVppd, codes 0 and 7
      - at most 2 %
-     - 0.34 %
+     - 0.36 %
      - 0.49 % (fast)
      - extracted
      - met
+   * - 
+     -
+     - 0.36 %
+     - 0.48 % (fast)
+     - schematic
+     - met
    * - Input offset sigma, code 7
      - at most 2 mV
-     - 3.22 mV
+     - 2.81 mV
      -
      - extracted
      - open
    * - 
      -
-     - 3.72 mV
+     - 3.16 mV
      -
      - schematic
      - open
-   * - Gain mismatch sigma, code 7
+   * - Gain mismatch sigma, code 7, 40 samples
      - at most 1 %
-     - 0.96 %
+     - 0.99 %
      -
      - extracted
      - met
    * - 
      -
-     - 1.08 %
+     - 0.93 %
      -
      - schematic
-     - open
+     - met
+   * - Gain mismatch sigma, code 7, 400 samples (project row gain_mismatch_wide)
+     - at most 1 %
+     - 0.89 %
+     -
+     - extracted
+     - met
+   * - 
+     -
+     - 0.87 %
+     -
+     - schematic
+     - met
    * - Common-mode loop phase margin
      - at least 55 deg
-     - 77.5 deg
+     - 77.6 deg
      - 76.5 deg (slow)
      - extracted
      - met
@@ -287,50 +314,65 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - npn13G2 Vce at 2.625 V
      - at most 1.5 V
-     - 1.49 V
-     - 1.54 V (slow)
+     - 1.51 V
+     - 1.55 V (fast_cold)
      - extracted
      - open
    * - PAM4 eye, 12.5 GBd, codes 0 and 7, typical
      - at least 50 %
-     - 45.4 %
+     - 65.8 %
      -
      - extracted
-     - open
+     - met
+   * - 
+     -
+     - 77.6 %
+     -
+     - schematic
+     - met
    * - PAM4 eye, every corner
      - at least 50 %
-     - 45.4 %
-     - 23.6 % (fast)
+     - 65.8 %
+     - 41.7 % (slow_hot)
      - extracted
      - open
-   * - Start-up settling
+   * - 
+     -
+     - 77.6 %
+     - 59.6 % (slow_hot)
+     - schematic
+     - met
+   * - Start-up settling of the outputs (common mode and differential output within 10 mV after a 100 ns supply ramp, no signal)
      - at most 500 ns
-     - 117 ns
-     - 135 ns (slow_hot)
+     - 121 ns
+     - 139 ns (slow_hot)
      - extracted
      - met
    * - Model against transistors, every code
      - at most 0.3 dB
-     - 0.171 dB
-     - 0.214 dB (slow_hot)
+     - 0.142 dB
+     - 0.167 dB (slow_hot)
      - model
      - met
    * - Bandwidth, stretch
      - at least 8 GHz
-     - 6.69 GHz
-     - 5.09 GHz (slow_hot)
+     - 6.39 GHz
+     - 4.82 GHz (slow_hot)
      - extracted
      - not met
    * - Offset sigma, stretch
      - at most 1 mV
-     - 3.22 mV
+     - 2.81 mV
      -
      - extracted
      - not met
 
-The PAM4 eye at typical is 68.2 % at code 7 and 45.4 % at code 0 with the core extracted, against
-79.7 and 89.7 % on the schematic of an earlier sizing of the same circuit (eight fingers a side);
-the code-0 eye is closed by the extracted core's peaking (section 9). The project's own rows cover
+VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
+loop has settled.
+
+The PAM4 eye at typical is 65.8 % at code 7 and 66.1 % at code 0 with the core extracted,
+against 77.6 and 95.9 % on the schematic. At slow_hot the extracted eye is 41.7 % at code 7 and
+42.7 % at code 0, closed by the extracted bandwidth and the code-0 peaking there (section 9). The project's own rows cover
 the loops, start-up and the ends of the supply and input ranges. They are listed in the README
 with the same run; those not met are in section 9.
 
@@ -360,7 +402,7 @@ below, then those of the long model record of section 8.
 
 .. image:: plots/eye_model.png
 
-The drawn core is shown below. It is 287.6 by 268.2 um, with the pair units in common-centroid
+The drawn core is shown below. It is 287.1 by 275.2 um, with the pair units in common-centroid
 rows with dummies between the emitter bands, the correction fingers and static tails at the
 bands' ends, the ladder and its replica in columns, the loop rows of each side mirrored, and the
 bypass MIMs with their switches in two rows along the bottom.
@@ -444,46 +486,46 @@ the transistors' code-7 bandwidth and linearity error.
      - Linearity 7, model (%)
      - Linearity 7, transistors (%)
    * - typ
-     - 0.171
-     - 0.115
-     - 6.74
-     - 6.69
-     - 0.31
-     - 0.34
+     - 0.142
+     - 0.135
+     - 6.61
+     - 6.39
+     - 0.33
+     - 0.36
    * - slow
-     - 0.180
-     - 0.141
-     - 6.30
-     - 6.24
-     - 0.34
+     - 0.133
+     - 0.133
+     - 6.12
+     - 6.02
      - 0.37
-   * - slow_hot
-     - 0.214
-     - 0.179
-     - 5.18
-     - 5.09
-     - 0.35
-     - 0.38
-   * - fast_cold
-     - 0.175
-     - 0.089
-     - 8.45
-     - 8.30
      - 0.39
-     - 0.43
+   * - slow_hot
+     - 0.167
+     - 0.149
+     - 4.91
+     - 4.82
+     - 0.36
+     - 0.39
+   * - fast_cold
+     - 0.145
+     - 0.119
+     - 8.24
+     - 7.97
+     - 0.41
+     - 0.44
    * - fast
-     - 0.141
-     - 0.087
-     - 6.88
-     - 6.75
+     - 0.158
+     - 0.143
+     - 6.47
+     - 6.36
      - 0.44
      - 0.49
 
 The model is fitted to the extracted amplifier, because the model bench simulates the cells as
 the sign-off does. Outside the fitted band it falls more slowly than the transistors at code 0,
 where the ceiling of twice the transistors' -3 dB frequency holds it: at typical its code-0
-bandwidth is 65.7 GHz against 32.9 GHz. The difference up to each code's own -3 dB frequency is
-printed as ``wide_err_db``; at code 0 it is 1.9 to 5.1 dB over the corners. The model holds no
+bandwidth is 51.8 GHz against 32.5 GHz. The difference up to each code's own -3 dB frequency is
+printed as ``wide_err_db``; at code 0 it is 1.0 to 5.3 dB over the corners. The model holds no
 input common-mode or supply dependence and no mismatch. The datasheet's offset sigma comes from
 the 40 mismatch samples of the transistors, not from the model.
 
@@ -514,41 +556,42 @@ gives the figures of each corner.
      - Width, code 7 (%)
      - Height, code 7 (mV)
    * - typ
-     - 77.7
-     - 10.9
-     - 70.5
+     - 86.4
+     - 12.5
+     - 66.8
      - 64.1
-     - 188
+     - 178
    * - slow
-     - 75.6
-     - 10.9
-     - 68.8
-     - 62.5
-     - 184
+     - 83.0
+     - 14.1
+     - 65.4
+     - 60.9
+     - 174
    * - slow_hot
-     - 68.0
-     - 17.2
-     - 50.9
-     - 53.1
-     - 136
+     - 77.7
+     - 18.8
+     - 46.2
+     - 48.4
+     - 123
    * - fast_cold
-     - 86.5
+     - 93.6
      - 54.7
-     - 78.9
+     - 76.5
      - 70.3
-     - 210
+     - 204
    * - fast
-     - 74.5
-     - 10.9
-     - 65.9
-     - 64.1
-     - 176
+     - 82.4
+     - 53.1
+     - 62.5
+     - 62.5
+     - 167
 
-At code 7 the model's eye is a few points above the transistor-level PAM4 bench of section 5
-(70.5 against 68.2 % at typical, 50.9 against 46.5 % at slow_hot). At code 0 it is far more open
-in height (77.7 against 45.4 % at typical) but only 11 % of the UI wide at four corners: the
-model fits the extracted core's code-0 lift up to 12.5 GHz only, so it keeps the ringing that
-closes the width and not all of the overshoot that closes the transistors' height. The second
+At code 7 the model's eye is one to five points above the transistor-level PAM4 bench of
+section 5 (66.8 against 65.8 % at typical, 46.2 against 41.7 % at slow_hot). At code 0 it is
+more open in height (86.4 against 66.1 % at typical) but only 12 to 19 % of the UI wide at typ,
+slow and slow_hot: the model fits the extracted core's code-0 lift up to 12.5 GHz only, so it
+keeps the ringing that closes the width and not all of the overshoot that closes the
+transistors' height. The second
 plot of the eye pair in section 6 is the typical record.
 
 8.2 Linearity at every code
@@ -573,53 +616,53 @@ the error in percent.
      - Code 6
      - Code 7
    * - typ
-     - 0.04
-     - 0.20
-     - 0.26
-     - 0.27
-     - 0.26
-     - 0.27
-     - 0.28
-     - 0.32
-   * - slow
-     - 0.05
+     - 0.09
      - 0.25
-     - 0.32
-     - 0.33
-     - 0.32
-     - 0.31
-     - 0.32
-     - 0.35
-   * - slow_hot
-     - 0.05
-     - 0.19
-     - 0.24
-     - 0.25
-     - 0.26
-     - 0.28
      - 0.30
+     - 0.31
+     - 0.30
+     - 0.30
+     - 0.31
+     - 0.34
+   * - slow
+     - 0.09
+     - 0.30
+     - 0.37
+     - 0.37
+     - 0.36
      - 0.35
-   * - fast_cold
-     - 0.04
-     - 0.22
+     - 0.35
+     - 0.38
+   * - slow_hot
+     - 0.10
+     - 0.23
+     - 0.28
+     - 0.29
      - 0.29
      - 0.30
-     - 0.31
-     - 0.32
+     - 0.33
+     - 0.37
+   * - fast_cold
+     - 0.09
+     - 0.27
+     - 0.33
      - 0.35
-     - 0.40
-   * - fast
-     - 0.05
-     - 0.17
-     - 0.22
-     - 0.26
-     - 0.28
-     - 0.32
+     - 0.35
+     - 0.36
      - 0.38
-     - 0.44
+     - 0.42
+   * - fast
+     - 0.09
+     - 0.21
+     - 0.26
+     - 0.29
+     - 0.31
+     - 0.35
+     - 0.39
+     - 0.46
 
 Every code stays within the specification's 2 % at every corner on the model; the worst is
-code 7 at fast. At code 7 the model reads 0.03 to 0.05 points below the transistor dc bench,
+code 7 at fast. At code 7 the model reads 0.02 to 0.03 points below the transistor dc bench,
 because the cubic term leaves out the higher orders.
 
 9. Open rows
@@ -639,26 +682,30 @@ the drawn core extracted, beside the schematic's.
      - Schematic
      - What bounds it
    * - Bandwidth
-     - 5.09 GHz (slow_hot)
-     - 6.10 GHz (slow_hot), met
-     - the drawn core's wiring on the emitter nodes, EC, GT and Y
-   * - PAM4 eye, typical and every corner
-     - 45.4 % at typ, 23.6 % (fast)
-     - 63.9 % (slow_hot), met, eight-finger sizing
-     - the extracted core's code-0 peaking, from about 125 fF of wiring on each emitter node
+     - 4.82 GHz (slow_hot)
+     - 5.92 GHz (slow_hot)
+     - the drawn core's wiring on the emitter nodes, EC, GT and Y; the gain-mismatch fix
+       (sense degeneration, 600 fF Y compensation) took 0.27 GHz extracted
+   * - PAM4 eye, every corner
+     - 41.7 % (slow_hot, code 7), 57 % or more elsewhere
+     - 59.6 % (slow_hot), met
+     - the extracted code-7 bandwidth at slow_hot and the extracted core's code-0 peaking, from
+       about 115 fF of wiring on each emitter node
    * - npn13G2 Vce at 2.625 V
-     - 1.54 V (slow, 2.625 V)
-     - 1.42 V, met, eight-finger sizing
-     - the same peaking: 30 to 34 % overshoot on the code-0 step
+     - 1.55 V (fast_cold, 2.625 V)
+     - not run (the op bench saves the extracted core's devices by name)
+     - the same peaking: 31 to 35 % overshoot on the code-0 step
    * - Offset sigma
-     - 3.22 mV
-     - 3.72 mV
+     - 2.81 mV (3.26 mV over 400 samples)
+     - 3.16 mV
      - the sense chain's Vbe draws and the loop source's mismatch, which the npn loop passes at
        a fraction near one
 
 The project's own rows that follow from these (gain and bandwidth at the ends of the supply and
 input common-mode ranges, and the converter loop's margin with the core drawn) are listed in
-``signoff/pending`` with their figures.
+``signoff/pending`` with their figures. Of these, gain_code_supply and gain_code_input_cm each
+take one range end alone. Both ends together (slow process, 85 C, 2.625 V, 1.50 V in) give a
+larger gain error than either row's figure.
 
 10. Runs
 ========
@@ -673,30 +720,28 @@ the commit that carries this datasheet unless the table says otherwise.
    * - Command
      - Date (UTC)
      - Figures
-   * - ``make signoff`` (``signoff run signoff/drystep.toml``, then ``signoff/core.toml``)
-     - 2026-12-21 05:32 to 06:09
-     - extracted figures of sections 5 and 9, section 7
-   * - ``signoff sim signoff/drystep.toml ac stb --schematic``, ``mm --samples 40``, on a copy
-       of the circuit
-     - 2026-12-21 04:47 to 04:49
+   * - ``make signoff`` (``signoff run signoff/drystep.toml``; it stopped there on the pending
+       row function_typ, which this run met), then ``signoff run signoff/core.toml``
+     - 2026-12-21 22:32 to 23:05, 23:08 to 23:11
+     - extracted figures of sections 5 and 9, section 7, section 11
+   * - ``make schematic`` (``signoff sim signoff/drystep.toml ac dc mm stb pwr tran startup
+       --schematic``)
+     - 2026-12-21 23:08 to 23:13
      - schematic figures of sections 5 and 9
-   * - ``signoff sim signoff/drystep.toml ac dc mm stb pwr op tran startup model --schematic``
-       on the eight-finger sizing
-     - 2026-12-21 04:29 to 04:36
-     - the schematic eye and Vce quoted in sections 5 and 9
-   * - ``make model-pam4``
-     - 2026-12-21 06:09
+   * - ``make model-pam4``, fits copied from the model bench of ``make signoff``
+     - 2026-12-21 23:08
      - section 8.1
    * - ``make model-linearity``
-     - 2026-12-21 06:11
+     - 2026-12-21 23:11
      - section 8.2
-   * - ``signoff sim signoff/drystep.toml model --corner typ`` with ``replica_leg_sized`` applied
+   * - ``signoff sim signoff/drystep.toml model --corner typ`` with ``replica_leg_sized`` applied,
+       earlier sizing
      - 2026-12-21 05:36 and 06:09, not finished
      - section 11
 
-The plots of section 6 were made by ``make plots`` at 06:14 from the sign-off run, the model
-records and ``signoff sim signoff/drystep.toml ac dc --schematic --out build/signoff/schematic``
-(06:13, the ac and dc benches of ``make schematic``), and each names its run in its footer.
+The plots of section 6 were made by ``make plots`` at 23:16 from the sign-off run, the model
+records and ``make schematic``, and each names its run in its footer. The layout picture was
+drawn by ``make layout-png`` from the layout of this commit.
 
 11. Planted faults
 ==================
@@ -729,13 +774,13 @@ every corner it runs. The table below lists them.
      - LVS of vga_core
      - signoff/core.toml
 
-In the sign-off run of section 10, converter_crossed gave a gain step error of 0.83 to 0.98 dB
-and replica_leg_sized 1.85 to 3.61 dB over the five corners, both against 0.3 dB.
+In the sign-off run of section 10, converter_crossed gave a gain step error of 0.84 to 0.98 dB
+and replica_leg_sized 1.88 to 3.70 dB over the five corners, both against 0.3 dB.
 
 The second fault is carried by the model, which is fitted to the faulted transistors at the same
 corner: their code-7 gain rises with the fault, and so does the model's. The model bench was run
 at typical on a copy of the project with the patch applied (``signoff sim signoff/drystep.toml
-model --corner typ``) twice, at 06:09 and earlier at 05:36, and both times its transistor runs
-did not finish within the bench's 15 minutes, so no model figure of the faulted circuit is
-available for this commit. On the previous circuit the same kind of fault (the code-7 replica leg
+model --corner typ``) twice on an earlier sizing (2026-12-21, 05:36 and 06:09), and both times
+its transistor runs did not finish within the bench's 15 minutes; it was not run on this
+commit's circuit, so no model figure of the faulted circuit is available. On the previous circuit the same kind of fault (the code-7 replica leg
 left off) moved the model's code-7 gain by 0.58 dB as the transistors moved.

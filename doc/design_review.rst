@@ -426,6 +426,17 @@ cases and what was done about them are listed below.
        locked row runs with the extracted core. vga_wires holds only wiring between the cells,
        none inside the core, so it stays. The planted circuit faults rebuild the layout too.
      - signoff run signoff/drystep.toml
+   * - 23
+     - Code-7 gain mismatch 1.04 % over 400 samples; 40 samples hid it.
+     - blocks gain_mismatch
+     - Five sense units and diodes behind 7 ohm rsil, VGON switch 3 x 3, Y compensation 600 fF:
+       0.89 % extracted.
+     - mm, gain_mismatch_wide (400 samples)
+   * - 24
+     - Datasheet misread: start-up settling, supply rise, both range ends.
+     - misleads a user
+     - Row named as the outputs' settling, 2 us minimum rise, both ends together stated.
+     - datasheet 4, 5 and 9; signoff/pending
 
 7. Runs
 =======

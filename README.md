@@ -4,17 +4,17 @@ drystep-vga is a linear variable-gain amplifier for one lane of an optical recei
 It takes the differential output of a transimpedance amplifier, amplifies it by 0 to 14 dB in
 eight 2 dB codes set by a 7-bit thermometer word, and drives the equalizer's input stage through
 emitter followers. It runs from 2.375 to 2.625 V over 0 to 85 C, with npn13G2 transistors,
-sg13_hv MOS, rppd resistors and MIM capacitors only.
+sg13_hv MOS, rppd and rsil resistors and MIM capacitors only.
 
 The gain stage is an emitter-degenerated npn13G2 pair with parallel correction: the pair's gain
-loss is cancelled by lowering the emitter current of the opposite branch. Four sense units of
-each side's sixteen carry a copy of the branch current into four replica diodes at the pair's
-current density, eight converter units follow the diode voltage onto a switched rppd replica of
-the degeneration ladder, and a converter loop puts the replica current into four npn13G2 replica
-units at the converters' emitters. Eight npn13G2 correction fingers on the same base node carry
-twice that current into the pair's emitter node, beside static hv NMOS tails that take their
-share from the reference. The correction follows the gain code with no headroom cost. Its budget
-is in `doc/correction_budget.rst`.
+loss is cancelled by lowering the emitter current of the opposite branch. Five sense units
+beside each side's twelve main units, behind a 7 ohm rsil resistor, carry a copy of the branch
+current into five replica diodes behind an equal resistor, eight converter units follow the
+diode voltage onto a switched rppd replica of the degeneration ladder, and a converter loop puts
+the replica current into three npn13G2 replica units at the converters' emitters. Six npn13G2
+correction fingers on the same base node carry twice that current into the pair's emitter node,
+beside static hv NMOS tails that take their share from the reference. The correction follows the
+gain code with no headroom cost. Its budget is in `doc/correction_budget.rst`.
 
 The datasheet, `doc/datasheet.rst`, is the document for a user of the IP: pins, operating
 conditions, every row of the specification with its source and run, the main curves, the
@@ -54,61 +54,70 @@ level, so that the stb bench can break the converter loop on both sides at once.
 ## 2. Results
 
 The extracted figures below come from `signoff run signoff/drystep.toml` and
-`signoff run signoff/core.toml`, both run by `make signoff` from 2026-12-21 05:32 to 06:09 UTC on
-the circuit of the commit that carries this README, as `.ci/run` runs them. Every bench of both
-configurations simulates the whole amplifier with the drawn vga_core extracted (capacitance only)
-and the other cells from their schematics, with estimated loads for the wiring between the cells.
-The schematic figures come from the same benches with vga_core from its schematic
-(`signoff sim signoff/drystep.toml ac stb --schematic` and `mm --samples 40`, on a copy of this
-circuit, 2026-12-21 04:47 to 04:49). The model row is the model bench of the drystep run, the
-Verilog-A model fitted to and compared with the extracted amplifier at each corner. "Worst" is the
-worst of typ, slow, slow_hot, fast_cold and fast; offset and gain mismatch are 40 fixed-seed
-mismatch samples at typ.
+`signoff run signoff/core.toml`, both run by `make signoff` on 2026-12-21 (22:32 to 23:05 and
+23:08 to 23:11 UTC) on the circuit of the commit that carries this README, as `.ci/run` runs
+them. Every bench of both configurations simulates the whole amplifier with the drawn vga_core
+extracted (capacitance only) and the other cells from their schematics, with estimated loads for
+the wiring between the cells. The schematic figures come from the same benches with vga_core from
+its schematic (`make schematic`, 2026-12-21 23:08 to 23:13). The model row is the model bench of
+the drystep run, the Verilog-A model fitted to and compared with the extracted amplifier at each
+corner. "Worst" is the worst of typ, slow, slow_hot, fast_cold and fast; offset and gain_mismatch
+are 40 fixed-seed mismatch samples at typ; the project row gain_mismatch_wide below runs 400.
 
 | Row | Limit | Extracted typ | Extracted worst (corner) | Schematic typ | Schematic worst (corner) | State |
 |---|---|---|---|---|---|---|
-| gain_step | at most 0.3 dB | 0.006 dB | 0.046 dB (fast) | 0.000 dB | 0.041 dB (slow_hot) | met |
-| gain_code | at most 0.3 dB | 0.014 dB | 0.256 dB (fast) | 0.000 dB | 0.239 dB (fast) | met |
-| bandwidth | at least 6 GHz | 6.69 GHz | 5.09 GHz (slow_hot) | 7.91 GHz | 6.10 GHz (slow_hot) | pending (met on the schematic) |
-| linearity | at most 2 % | 0.34 % | 0.49 % (fast) | | | met |
-| offset | sigma at most 2 mV | 3.22 mV | | 3.72 mV | | pending |
-| gain_mismatch | sigma/mean at most 1 % | 0.96 % | | 1.08 % | | met extracted, not on the schematic's draws |
-| cm_phase_margin | at least 55 deg | 77.5 deg | 76.5 deg (slow) | | | met |
-| power | at most 55 mW | 50.9 mW | | | | met |
-| vce_max | at most 1.5 V at 2.625 V | 1.49 V | 1.54 V (slow) | | | pending |
-| function_typ | eye at least 50 % | 68.2 % (code 7), 45.4 % (code 0) | | | | pending |
-| function | eye at least 50 % | 45.4 % | 23.6 % (fast, code 0) | | | pending |
-| startup | at most 500 ns | 117 ns | 135 ns (slow_hot) | | | met |
-| model_agreement | at most 0.3 dB | 0.171 dB | 0.214 dB (slow_hot) | | | met (model against the extracted amplifier) |
-| bandwidth_stretch | at least 8 GHz | 6.69 GHz | 5.09 GHz (slow_hot) | 7.91 GHz | 6.10 GHz (slow_hot) | stretch, not met |
-| offset_stretch | sigma at most 1 mV | 3.22 mV | | 3.72 mV | | stretch, not met |
+| gain_step | at most 0.3 dB | 0.004 dB | 0.047 dB (fast) | 0.006 dB | 0.040 dB (slow_hot) | met |
+| gain_code | at most 0.3 dB | 0.008 dB | 0.254 dB (slow_hot) | 0.012 dB | 0.233 dB (slow_hot) | met |
+| bandwidth | at least 6 GHz | 6.39 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | pending |
+| linearity | at most 2 % | 0.36 % | 0.49 % (fast) | 0.36 % | 0.48 % (fast) | met |
+| offset | sigma at most 2 mV | 2.81 mV | | 3.16 mV | | pending |
+| gain_mismatch | sigma/mean at most 1 % | 0.99 % | | 0.93 % | | met |
+| cm_phase_margin | at least 55 deg | 77.6 deg | 76.5 deg (slow) | 77.6 deg | 76.5 deg (slow) | met |
+| power | at most 55 mW | 50.9 mW | | 51.0 mW | | met |
+| vce_max | at most 1.5 V at 2.625 V | 1.51 V | 1.55 V (fast_cold) | | | pending |
+| function_typ | eye at least 50 % | 65.8 % (code 7), 66.1 % (code 0) | | 77.6 % (code 7), 95.9 % (code 0) | | met |
+| function | eye at least 50 % | 65.8 % | 41.7 % (slow_hot, code 7) | 77.6 % | 59.6 % (slow_hot, code 7) | pending |
+| startup: start-up settling of the outputs (common mode and differential output within 10 mV after a 100 ns supply ramp, no signal) | at most 500 ns | 121 ns | 139 ns (slow_hot) | 120 ns | 139 ns (slow_hot) | met |
+| model_agreement | at most 0.3 dB | 0.142 dB | 0.167 dB (slow_hot) | | | met (model against the extracted amplifier) |
+| bandwidth_stretch | at least 8 GHz | 6.39 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | stretch, not met |
+| offset_stretch | sigma at most 1 mV | 2.81 mV | | 3.16 mV | | stretch, not met |
 
-The core configuration judges core_gain_step (0.046 dB, fast), core_gain_code (0.256 dB, fast)
-and core_bandwidth (5.09 GHz, slow_hot) on the same extracted amplifier; the first two are met
-and the third is pending. The project's own rows are listed below, from the same drystep run.
+VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
+loop has settled.
+
+The core configuration judges core_gain_step (0.047 dB, fast), core_gain_code (0.254 dB,
+slow_hot) and core_bandwidth (4.82 GHz, slow_hot) on the same extracted amplifier; the first two
+are met and the third is pending. The project's own rows are listed below, from the same drystep
+run.
 
 | Row | Limit | Typ | Worst (corner) | State |
 |---|---|---|---|---|
-| replica_phase_margin | at least 55 deg | 64.9 deg | 59.6 deg (slow) | met |
-| converter_phase_margin | at least 55 deg | 45.0 deg | 40.6 deg (slow_hot, code 7, common mode) | pending (56.2 deg worst on the schematic) |
-| startup_high | at most 500 ns | 75.2 ns | 95.9 ns (slow_hot) | met |
-| startup_vgon, startup_vgon_high | at most 20 mV | 0.003 mV | 0.086 mV (slow_hot) | met |
-| startup_cm | at most 20 mV | 0.0002 mV | 0.0005 mV (fast_cold) | met |
-| startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.002 dB (fast) | met |
-| gain_code_input_cm | at most 0.3 dB | | 0.39 dB (fast, 1.50 V in) | pending |
-| gain_step_input_cm | at most 0.3 dB | | 0.083 dB (fast_cold, 1.50 V in) | met |
-| bandwidth_input_cm | at least 6 GHz | | 5.07 GHz (slow_hot, 1.60 V in) | pending |
-| gain_code_supply | at most 0.3 dB | | 0.32 dB (slow_hot, 2.625 V) | pending |
-| gain_step_supply | at most 0.3 dB | | 0.051 dB (slow_hot, 2.625 V) | met |
-| bandwidth_supply | at least 6 GHz | | 5.09 GHz (slow_hot, 2.375 V) | pending |
-| tail_margin | at least 0 V | 0.268 V | 0.254 V (slow) | met |
+| replica_phase_margin | at least 55 deg | 63.0 deg | 57.7 deg (slow) | met |
+| converter_phase_margin | at least 55 deg | 47.4 deg | 42.4 deg (slow_hot, code 7, common mode) | pending (57.0 deg worst on the schematic) |
+| startup_high | at most 500 ns | 75.5 ns | 95.9 ns (slow_hot) | met |
+| startup_vgon, startup_vgon_high | at most 20 mV | 0.002 mV | 0.107 mV (slow_hot) | met |
+| startup_cm | at most 20 mV | 0.0003 mV | 0.0004 mV (slow_hot) | met |
+| startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.001 dB (fast) | met |
+| gain_code_input_cm | at most 0.3 dB | | 0.35 dB (fast, 1.50 V in) | pending |
+| gain_step_input_cm | at most 0.3 dB | | 0.085 dB (fast_cold, 1.50 V in) | met |
+| bandwidth_input_cm | at least 6 GHz | | 4.81 GHz (slow_hot, 1.60 V in) | pending |
+| gain_code_supply | at most 0.3 dB | | 0.33 dB (slow_hot, 2.625 V) | pending |
+| gain_step_supply | at most 0.3 dB | | 0.047 dB (fast, 2.625 V) | met |
+| bandwidth_supply | at least 6 GHz | | 4.82 GHz (slow_hot, 2.375 V) | pending |
+| gain_mismatch_wide | sigma/mean at most 1 % | 0.89 % (400 samples) | | met |
+| tail_margin | at least 0 V | 0.273 V | 0.257 V (slow) | met |
+
+gain_code_supply and gain_code_input_cm each take one range end alone. Both ends together (slow
+process, 85 C, 2.625 V, 1.50 V in) give a larger gain error than either row's figure.
 
 The drawn core peaks at code 0, which the schematic does not: the extracted code-0 peaking is
-5.1 to 6.3 dB over the corners against 1.1 to 1.7 dB on the schematic (peak_db_0 of the ac bench), and the op bench's code-0
-step overshoots 30 to 34 %. It comes from about 125 fF of wiring on each emitter node behind
-Re(0) (doc/failures.rst, 8.9) and is what keeps function_typ, function and vce_max open.
+5.3 to 6.5 dB over the corners against 1.1 to 1.7 dB on the schematic (peak_db_0 of the ac
+bench), and the op bench's code-0 step overshoots 31 to 35 %. It comes from about 115 fF of
+wiring on each emitter node behind Re(0) (doc/failures.rst, 8.9) and, with the extracted code-7
+bandwidth at slow_hot, is what keeps function and vce_max open. The series RC on Y at codes 0
+and 1 (600 fF) keeps the peaking's ringing short enough for a 66 % code-0 eye at typical.
 
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 287.6 by 268.2 um,
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 287.1 by 275.2 um,
 most of the growth being the bypass MIMs and their switches, and its picture is
 `doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending` with its reason,
 which CI prints. The design failures met so far, with the attempts on the open rows and the
