@@ -163,10 +163,12 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took 2038 s (34 minutes, over the 30 minutes aimed at) on 8 cores on 2026-12-21, with
-both configurations OPEN. With the drawn core extracted in every bench, the start-up bench takes
-about 4 to 11 minutes a corner and the model bench about 7, run side by side; `make signoff` alone
-took 37 minutes on this machine while other runs shared it.
+A full `.ci/run` in a fresh clone with an empty HOME took 2321 s (39 minutes, over the 30
+minutes aimed at) on 8 cores on 2026-12-21 (23:19 to 23:58 UTC, commit "Gain mismatch over 400
+samples met"), with both configurations OPEN. With the drawn core extracted in every bench, the
+spec section of the drystep configuration took 2024 s of it and that of core 89 s; `make
+signoff` alone took 33 minutes for drystep and 3 for core on this machine while other runs
+shared it.
 
 ## 4. Files
 
