@@ -146,7 +146,7 @@ core, then runs `signoff run` on `signoff/drystep.toml` and on `signoff/core.tom
 | `make blocks CORNER=typ` | the block benches of vga_bias and vga_cmota |
 | `make netlist` | the cell netlists from xschem into `build/netlist` |
 | `make subckt` | subcircuit copies of the cells not drawn, `build/subckt`, for the decks of `signoff/core.toml` |
-| `make layout` | the vga_core layout from `layout/vga_core.tcl` into `build/layout`, with its strap resistances |
+| `make layout` | the vga_core layout from `layout/vga_core.tcl` (the floorplan, which sources `vga_core_draw.tcl` and `vga_core_blocks.tcl`) into `build/layout`, with its strap resistances |
 | `make probes` | the extraction of the drawn core and the op bench's device probes from it, `build/probes` |
 | `make layout-wiring` | the extracted wiring capacitance of the fast nodes against their budgets |
 | `make layout-png` | the picture of the drawn core, `doc/vga_core_layout.png` |
@@ -175,7 +175,7 @@ shared it.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, drawn with wires and arrayed unit groups; `tools/vga_core_sch.py`, `tools/vga_buf_sch.py` and `tools/eq_in_sch.py` set their sizes |
-| `layout/` | the Magic script that draws vga_core, the MIM writer it calls, the wiring budget printout, its make fragment and picture generator |
+| `layout/` | the Magic script that draws vga_core (floorplan, with its drawing and routing procedures and its building blocks in two files beside it), the MIM writer it calls, the wiring budget printout, its make fragment and picture generator |
 | `spice/` | the top level `vga` and its wire loads |
 | `benches/` | one ngspice deck a bench, the shared fixture, the PAM4 pattern, block benches, the core configuration's deck (`core/`), design runs (`design/`: the code-0 trough) |
 | `measure/` | extractors: gain and bandwidth, linearity, PAM4 eye, Vce, start-up, forward Vbc at the trough |
