@@ -226,12 +226,12 @@ to about 18 % either way at 90 %, so the whole circuit is also given over 400 sa
      - 0.87
    * - Whole circuit, extracted core (sign-off), 40 samples
      -
-     - 2.81
-     - 0.99
+     - 2.92
+     - 0.82
    * - Whole circuit, extracted core (sign-off, gain_mismatch_wide), 400 samples
      -
-     - 3.26
-     - 0.89
+     - 3.16
+     - 0.91
 
 Before the sense degeneration the same split gave the pair 0.88 %, the sense chain 0.37 % and
 the three cells 0.40 %, 1.19 % in all, and the whole circuit 1.04 % over 400 extracted samples
@@ -265,8 +265,8 @@ about 4 %, which the sensitivity above turns into about 0.2 dB. The static tail 
 from the reference, so r' follows the corner only through Vt and re, which the replica diodes
 carry at the pair's density. The replica switches are 5 % of their branch, so their Vgs at EC,
 which the VGON hold does not set, hardly enters the replica's value. Code 7 then stays between
-13.77 and 14.01 dB over the five corners on the schematic (13.75 and 13.99 dB extracted, 2026-12-21
-sign-off and ``make schematic`` runs).
+13.77 and 14.01 dB over the five corners on the schematic (13.75 and 13.99 dB extracted, in the
+sign-off and ``make schematic`` runs named in the README).
 
 6. Power
 ========
@@ -278,7 +278,7 @@ The whole amplifier takes 50.9 mW at typical, code 7, signal applied (pwr bench)
 7. Runs
 =======
 
-The figures above come from these runs on 2026-12-21:
+The figures above come from these runs on 2026-12-21, the last one's on 2026-12-24:
 
 - ceilings: ``signoff sim signoff/drystep.toml ac --corner slow_hot`` with and without
   ``--schematic`` on the landed circuit, the replica ladder's rppd removed from the run folder's

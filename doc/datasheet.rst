@@ -242,8 +242,8 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - -3 dB bandwidth, every code
      - at least 6 GHz
-     - 6.39 GHz
-     - 4.82 GHz (slow_hot)
+     - 6.36 GHz
+     - 4.79 GHz (slow_hot)
      - extracted
      - open
    * - 
@@ -266,7 +266,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - Input offset sigma, code 7
      - at most 2 mV
-     - 2.81 mV
+     - 2.92 mV
      -
      - extracted
      - open
@@ -278,7 +278,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - open
    * - Gain mismatch sigma, code 7, 40 samples
      - at most 1 %
-     - 0.99 %
+     - 0.82 %
      -
      - extracted
      - met
@@ -290,7 +290,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - Gain mismatch sigma, code 7, 400 samples (project row gain_mismatch_wide)
      - at most 1 %
-     - 0.89 %
+     - 0.91 %
      -
      - extracted
      - met
@@ -320,7 +320,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - open
    * - PAM4 eye, 12.5 GBd, codes 0 and 7, typical
      - at least 50 %
-     - 65.8 %
+     - 65.3 %
      -
      - extracted
      - met
@@ -332,8 +332,8 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - PAM4 eye, every corner
      - at least 50 %
-     - 65.8 %
-     - 41.7 % (slow_hot)
+     - 65.3 %
+     - 41.0 % (slow_hot)
      - extracted
      - open
    * - 
@@ -350,19 +350,19 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - Model against transistors, every code
      - at most 0.3 dB
-     - 0.142 dB
-     - 0.167 dB (slow_hot)
+     - 0.143 dB
+     - 0.162 dB (slow_hot)
      - model
      - met
    * - Bandwidth, stretch
      - at least 8 GHz
-     - 6.39 GHz
-     - 4.82 GHz (slow_hot)
+     - 6.36 GHz
+     - 4.79 GHz (slow_hot)
      - extracted
      - not met
    * - Offset sigma, stretch
      - at most 1 mV
-     - 2.81 mV
+     - 2.92 mV
      -
      - extracted
      - not met
@@ -370,9 +370,9 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
 VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
 loop has settled.
 
-The PAM4 eye at typical is 65.8 % at code 7 and 66.1 % at code 0 with the core extracted,
-against 77.6 and 95.9 % on the schematic. At slow_hot the extracted eye is 41.7 % at code 7 and
-42.7 % at code 0, closed by the extracted bandwidth and the code-0 peaking there (section 9). The project's own rows cover
+The PAM4 eye at typical is 65.3 % at code 7 and 66.3 % at code 0 with the core extracted,
+against 77.6 and 95.9 % on the schematic. At slow_hot the extracted eye is 41.0 % at code 7 and
+43.1 % at code 0, closed by the extracted bandwidth and the code-0 peaking there (section 9). The project's own rows cover
 the loops, start-up and the ends of the supply and input ranges. They are listed in the README
 with the same run; those not met are in section 9.
 
@@ -402,10 +402,12 @@ below, then those of the long model record of section 8.
 
 .. image:: plots/eye_model.png
 
-The drawn core is shown below. It is 287.1 by 275.2 um, with the pair units in common-centroid
+The drawn core is shown below. It is 296.1 by 278.2 um, with the pair units in common-centroid
 rows with dummies between the emitter bands, the correction fingers and static tails at the
 bands' ends, the ladder and its replica in columns, the loop rows of each side mirrored, and the
-bypass MIMs with their switches in two rows along the bottom.
+bypass MIMs with their switches in two rows along the bottom. A MOS longer than 15 um has a body
+tap at each end and between segments of at most 35 um of diffusion, so no part of an NMOS
+diffusion lies more than 18 um from a substrate tie (LU.b: 20 um).
 
 .. image:: vga_core_layout.png
 
@@ -486,38 +488,38 @@ the transistors' code-7 bandwidth and linearity error.
      - Linearity 7, model (%)
      - Linearity 7, transistors (%)
    * - typ
-     - 0.142
-     - 0.135
-     - 6.61
-     - 6.39
+     - 0.143
+     - 0.137
+     - 6.44
+     - 6.36
      - 0.33
      - 0.36
    * - slow
-     - 0.133
-     - 0.133
-     - 6.12
-     - 6.02
+     - 0.134
+     - 0.134
+     - 6.07
+     - 5.99
      - 0.37
      - 0.39
    * - slow_hot
-     - 0.167
-     - 0.149
-     - 4.91
-     - 4.82
+     - 0.162
+     - 0.150
+     - 4.87
+     - 4.79
      - 0.36
      - 0.39
    * - fast_cold
-     - 0.145
-     - 0.119
-     - 8.24
-     - 7.97
+     - 0.147
+     - 0.121
+     - 8.25
+     - 7.93
      - 0.41
      - 0.44
    * - fast
-     - 0.158
-     - 0.143
-     - 6.47
-     - 6.36
+     - 0.160
+     - 0.144
+     - 6.42
+     - 6.32
      - 0.44
      - 0.49
 
@@ -525,7 +527,7 @@ The model is fitted to the extracted amplifier, because the model bench simulate
 the sign-off does. Outside the fitted band it falls more slowly than the transistors at code 0,
 where the ceiling of twice the transistors' -3 dB frequency holds it: at typical its code-0
 bandwidth is 51.8 GHz against 32.5 GHz. The difference up to each code's own -3 dB frequency is
-printed as ``wide_err_db``; at code 0 it is 1.0 to 5.3 dB over the corners. The model holds no
+printed as ``wide_err_db``; at code 0 it is 0.9 to 5.3 dB over the corners. The model holds no
 input common-mode or supply dependence and no mismatch. The datasheet's offset sigma comes from
 the 40 mismatch samples of the transistors, not from the model.
 
@@ -556,39 +558,39 @@ gives the figures of each corner.
      - Width, code 7 (%)
      - Height, code 7 (mV)
    * - typ
-     - 86.4
+     - 85.3
      - 12.5
-     - 66.8
-     - 64.1
-     - 178
-   * - slow
-     - 83.0
-     - 14.1
-     - 65.4
+     - 67.0
      - 60.9
-     - 174
+     - 179
+   * - slow
+     - 81.8
+     - 14.1
+     - 64.9
+     - 60.9
+     - 173
    * - slow_hot
-     - 77.7
+     - 77.1
      - 18.8
-     - 46.2
+     - 45.4
      - 48.4
-     - 123
+     - 121
    * - fast_cold
-     - 93.6
+     - 93.4
      - 54.7
-     - 76.5
-     - 70.3
+     - 76.4
+     - 68.8
      - 204
    * - fast
-     - 82.4
+     - 82.1
      - 53.1
-     - 62.5
-     - 62.5
-     - 167
+     - 61.5
+     - 60.9
+     - 164
 
 At code 7 the model's eye is one to five points above the transistor-level PAM4 bench of
-section 5 (66.8 against 65.8 % at typical, 46.2 against 41.7 % at slow_hot). At code 0 it is
-more open in height (86.4 against 66.1 % at typical) but only 12 to 19 % of the UI wide at typ,
+section 5 (67.0 against 65.3 % at typical, 45.4 against 41.0 % at slow_hot). At code 0 it is
+more open in height (85.3 against 66.3 % at typical) but only 12 to 19 % of the UI wide at typ,
 slow and slow_hot: the model fits the extracted core's code-0 lift up to 12.5 GHz only, so it
 keeps the ringing that closes the width and not all of the overshoot that closes the
 transistors' height. The second
@@ -654,9 +656,9 @@ the error in percent.
    * - fast
      - 0.09
      - 0.21
-     - 0.26
+     - 0.27
      - 0.29
-     - 0.31
+     - 0.32
      - 0.35
      - 0.39
      - 0.46
@@ -682,12 +684,13 @@ the drawn core extracted, beside the schematic's.
      - Schematic
      - What bounds it
    * - Bandwidth
-     - 4.82 GHz (slow_hot)
+     - 4.79 GHz (slow_hot)
      - 5.92 GHz (slow_hot)
      - the drawn core's wiring on the emitter nodes, EC, GT and Y; the gain-mismatch fix
-       (sense degeneration, 600 fF Y compensation) took 0.27 GHz extracted
+       (sense degeneration, 600 fF Y compensation) took 0.27 GHz extracted, the substrate
+       ties of the long NMOS 0.03 GHz
    * - PAM4 eye, every corner
-     - 41.7 % (slow_hot, code 7), 57 % or more elsewhere
+     - 41.0 % (slow_hot, code 7), 57 % or more elsewhere
      - 59.6 % (slow_hot), met
      - the extracted code-7 bandwidth at slow_hot and the extracted core's code-0 peaking, from
        about 115 fF of wiring on each emitter node
@@ -696,7 +699,7 @@ the drawn core extracted, beside the schematic's.
      - not run (the op bench saves the extracted core's devices by name)
      - the same peaking: 31 to 35 % overshoot on the code-0 step
    * - Offset sigma
-     - 2.81 mV (3.26 mV over 400 samples)
+     - 2.92 mV (3.16 mV over 400 samples)
      - 3.16 mV
      - the sense chain's Vbe draws and the loop source's mismatch, which the npn loop passes at
        a fraction near one
@@ -720,26 +723,26 @@ the commit that carries this datasheet unless the table says otherwise.
    * - Command
      - Date (UTC)
      - Figures
-   * - ``make signoff`` (``signoff run signoff/drystep.toml``; it stopped there on the pending
-       row function_typ, which this run met), then ``signoff run signoff/core.toml``
-     - 2026-12-21 22:32 to 23:05, 23:08 to 23:11
+   * - ``make signoff`` (``signoff run signoff/drystep.toml``, then ``signoff run
+       signoff/core.toml``)
+     - 2026-12-24 04:09 to 04:50, 04:50 to 04:52
      - extracted figures of sections 5 and 9, section 7, section 11
    * - ``make schematic`` (``signoff sim signoff/drystep.toml ac dc mm stb pwr tran startup
        --schematic``)
-     - 2026-12-21 23:08 to 23:13
+     - 2026-12-24 04:53 to 04:59
      - schematic figures of sections 5 and 9
    * - ``make model-pam4``, fits copied from the model bench of ``make signoff``
-     - 2026-12-21 23:08
+     - 2026-12-24 04:54
      - section 8.1
    * - ``make model-linearity``
-     - 2026-12-21 23:11
+     - 2026-12-24 04:56
      - section 8.2
    * - ``signoff sim signoff/drystep.toml model --corner typ`` with ``replica_leg_sized`` applied,
        earlier sizing
      - 2026-12-21 05:36 and 06:09, not finished
      - section 11
 
-The plots of section 6 were made by ``make plots`` at 23:16 from the sign-off run, the model
+The plots of section 6 were made by ``make plots`` at 05:01 from the sign-off run, the model
 records and ``make schematic``, and each names its run in its footer. The layout picture was
 drawn by ``make layout-png`` from the layout of this commit.
 
@@ -775,7 +778,7 @@ every corner it runs. The table below lists them.
      - signoff/core.toml
 
 In the sign-off run of section 10, converter_crossed gave a gain step error of 0.84 to 0.98 dB
-and replica_leg_sized 1.88 to 3.70 dB over the five corners, both against 0.3 dB.
+and replica_leg_sized 1.87 to 3.70 dB over the five corners, both against 0.3 dB.
 
 The second fault is carried by the model, which is fitted to the faulted transistors at the same
 corner: their code-7 gain rises with the fault, and so does the model's. The model bench was run

@@ -430,13 +430,18 @@ cases and what was done about them are listed below.
      - Code-7 gain mismatch 1.04 % over 400 samples; 40 samples hid it.
      - blocks gain_mismatch
      - Five sense units and diodes behind 7 ohm rsil, VGON switch 3 x 3, Y compensation 600 fF:
-       0.89 % extracted.
+       0.91 % extracted.
      - mm, gain_mismatch_wide (400 samples)
    * - 24
      - Datasheet misread: start-up settling, supply rise, both range ends.
      - misleads a user
      - Row named as the outputs' settling, 2 us minimum rise, both ends together stated.
      - datasheet 4, 5 and 9; signoff/pending
+   * - 25
+     - LU.b read per part: long NMOS (Mx, My, Mk, Mrs6, Mrs7) had parts over 20 um from a tie.
+     - breaks a kit rule
+     - Taps at both ends past 15 um, and between segments of at most 35 um: 18 um at most.
+     - LU.b per part (KLayout script, not in the project); signoff run signoff/core.toml
 
 7. Runs
 =======

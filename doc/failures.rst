@@ -633,3 +633,15 @@ build stopped with FileNotFoundError on /tmp/via_stack_code_pre.py. The kit's KL
 library writes each preprocessed cell module to TMPDIR and deletes it after loading, so two
 KLayout runs at once, the main build and a fault's build, removed each other's files. Fix: every
 KLayout run of the layout build has its own TMPDIR under build/layout (layout/layout.mk).
+
+11. Substrate ties out of reach of long NMOS
+============================================
+Read per part, LU.b (no part of an N+ diffusion outside an n-well more than 20 um from a
+substrate tie) failed at eight places: the bypass switches Mx (83 um of fingers) and My, the
+replica tails Mk and the long replica switches Mrs6 and Mrs7 had a body tap at their left end
+only. The kit deck's LU.b flags only a diffusion that lies wholly out of reach, so the sign-off
+DRC passed. Fix: the MOS drawing of layout/vga_core_draw.tcl gives a device longer than 15 um a
+tap at its right end as well, and cuts one longer than 35 um into segments with a tap between
+each two, so that no part of a diffusion lies more than 18 um from a tap. The core grows from
+287.1 x 275.2 to 296.1 x 278.2 um; its wiring on GT and EC grows by 1 to 2 fF, and the extracted
+slow_hot bandwidth falls from 4.82 to 4.79 GHz (sign-off run of 2026-12-24).

@@ -37,7 +37,7 @@ subcircuit `vga_wires` beside it.
 | Cell | Ports | Contents |
 |---|---|---|
 | vga_bias | VCC VEE IREF INP INN NB_CORE NB_BUF NB_OTA VGON VGSENSE | cascoded mirrors from IREF; VGON replica loop on a copy of the pair's emitter common mode |
-| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 GT1 GT2 GR1 GR2 | pair (12 main and 4 sense units a side), static tails, ladder and switches, replica correction with npn fingers and replica tail, rppd loads from VTOP |
+| vga_core | VCC VEE INP INN CP CN VTOP NB_CORE VGON G0..G6 GT1 GT2 GR1 GR2 | pair (12 main and 5 sense units a side), static tails, ladder and switches, replica correction with npn fingers and replica tail, rppd loads from VTOP |
 | vga_cmota | VCC VEE INP INN CP CN NB_OTA VTOP | common-mode sense, two-path OTA, 2000 um PMOS actuator, 30 pF on VTOP |
 | vga_buf | VCC VEE CP CN OUTP OUTN VTOP NB_BUF | six npn13G2 followers a side fed from VTOP through 70 ohm, 3 mA sinks |
 | eq_in | VCC VEE INP INN IBIAS | bench load: PMOS-pair first stage of the equalizer, input common mode 0.7 to 1.0 V |
@@ -54,12 +54,12 @@ level, so that the stb bench can break the converter loop on both sides at once.
 ## 2. Results
 
 The extracted figures below come from `signoff run signoff/drystep.toml` and
-`signoff run signoff/core.toml`, both run by `make signoff` on 2026-12-21 (22:32 to 23:05 and
-23:08 to 23:11 UTC) on the circuit of the commit that carries this README, as `.ci/run` runs
+`signoff run signoff/core.toml`, both run by `make signoff` on 2026-12-24 (04:09 to 04:50 and
+04:50 to 04:52 UTC) on the circuit of the commit that carries this README, as `.ci/run` runs
 them. Every bench of both configurations simulates the whole amplifier with the drawn vga_core
 extracted (capacitance only) and the other cells from their schematics, with estimated loads for
 the wiring between the cells. The schematic figures come from the same benches with vga_core from
-its schematic (`make schematic`, 2026-12-21 23:08 to 23:13). The model row is the model bench of
+its schematic (`make schematic`, 2026-12-24 04:53 to 04:59). The model row is the model bench of
 the drystep run, the Verilog-A model fitted to and compared with the extracted amplifier at each
 corner. "Worst" is the worst of typ, slow, slow_hot, fast_cold and fast; offset and gain_mismatch
 are 40 fixed-seed mismatch samples at typ; the project row gain_mismatch_wide below runs 400.
@@ -68,44 +68,44 @@ are 40 fixed-seed mismatch samples at typ; the project row gain_mismatch_wide be
 |---|---|---|---|---|---|---|
 | gain_step | at most 0.3 dB | 0.004 dB | 0.047 dB (fast) | 0.006 dB | 0.040 dB (slow_hot) | met |
 | gain_code | at most 0.3 dB | 0.008 dB | 0.254 dB (slow_hot) | 0.012 dB | 0.233 dB (slow_hot) | met |
-| bandwidth | at least 6 GHz | 6.39 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | pending |
+| bandwidth | at least 6 GHz | 6.36 GHz | 4.79 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | pending |
 | linearity | at most 2 % | 0.36 % | 0.49 % (fast) | 0.36 % | 0.48 % (fast) | met |
-| offset | sigma at most 2 mV | 2.81 mV | | 3.16 mV | | pending |
-| gain_mismatch | sigma/mean at most 1 % | 0.99 % | | 0.93 % | | met |
+| offset | sigma at most 2 mV | 2.92 mV | | 3.16 mV | | pending |
+| gain_mismatch | sigma/mean at most 1 % | 0.82 % | | 0.93 % | | met |
 | cm_phase_margin | at least 55 deg | 77.6 deg | 76.5 deg (slow) | 77.6 deg | 76.5 deg (slow) | met |
 | power | at most 55 mW | 50.9 mW | | 51.0 mW | | met |
 | vce_max | at most 1.5 V at 2.625 V | 1.51 V | 1.55 V (fast_cold) | | | pending |
-| function_typ | eye at least 50 % | 65.8 % (code 7), 66.1 % (code 0) | | 77.6 % (code 7), 95.9 % (code 0) | | met |
-| function | eye at least 50 % | 65.8 % | 41.7 % (slow_hot, code 7) | 77.6 % | 59.6 % (slow_hot, code 7) | pending |
+| function_typ | eye at least 50 % | 65.3 % (code 7), 66.3 % (code 0) | | 77.6 % (code 7), 95.9 % (code 0) | | met |
+| function | eye at least 50 % | 65.3 % | 41.0 % (slow_hot, code 7) | 77.6 % | 59.6 % (slow_hot, code 7) | pending |
 | startup: start-up settling of the outputs (common mode and differential output within 10 mV after a 100 ns supply ramp, no signal) | at most 500 ns | 121 ns | 139 ns (slow_hot) | 120 ns | 139 ns (slow_hot) | met |
-| model_agreement | at most 0.3 dB | 0.142 dB | 0.167 dB (slow_hot) | | | met (model against the extracted amplifier) |
-| bandwidth_stretch | at least 8 GHz | 6.39 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | stretch, not met |
-| offset_stretch | sigma at most 1 mV | 2.81 mV | | 3.16 mV | | stretch, not met |
+| model_agreement | at most 0.3 dB | 0.143 dB | 0.162 dB (slow_hot) | | | met (model against the extracted amplifier) |
+| bandwidth_stretch | at least 8 GHz | 6.36 GHz | 4.79 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | stretch, not met |
+| offset_stretch | sigma at most 1 mV | 2.92 mV | | 3.16 mV | | stretch, not met |
 
 VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
 loop has settled.
 
 The core configuration judges core_gain_step (0.047 dB, fast), core_gain_code (0.254 dB,
-slow_hot) and core_bandwidth (4.82 GHz, slow_hot) on the same extracted amplifier; the first two
+slow_hot) and core_bandwidth (4.79 GHz, slow_hot) on the same extracted amplifier; the first two
 are met and the third is pending. The project's own rows are listed below, from the same drystep
 run.
 
 | Row | Limit | Typ | Worst (corner) | State |
 |---|---|---|---|---|
 | replica_phase_margin | at least 55 deg | 63.0 deg | 57.7 deg (slow) | met |
-| converter_phase_margin | at least 55 deg | 47.4 deg | 42.4 deg (slow_hot, code 7, common mode) | pending (57.0 deg worst on the schematic) |
-| startup_high | at most 500 ns | 75.5 ns | 95.9 ns (slow_hot) | met |
+| converter_phase_margin | at least 55 deg | 46.9 deg | 42.0 deg (slow_hot, code 7, common mode) | pending (57.0 deg worst on the schematic) |
+| startup_high | at most 500 ns | 75.6 ns | 95.9 ns (slow_hot) | met |
 | startup_vgon, startup_vgon_high | at most 20 mV | 0.002 mV | 0.107 mV (slow_hot) | met |
 | startup_cm | at most 20 mV | 0.0003 mV | 0.0004 mV (slow_hot) | met |
 | startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.001 dB (fast) | met |
 | gain_code_input_cm | at most 0.3 dB | | 0.35 dB (fast, 1.50 V in) | pending |
 | gain_step_input_cm | at most 0.3 dB | | 0.085 dB (fast_cold, 1.50 V in) | met |
-| bandwidth_input_cm | at least 6 GHz | | 4.81 GHz (slow_hot, 1.60 V in) | pending |
+| bandwidth_input_cm | at least 6 GHz | | 4.78 GHz (slow_hot, 1.60 V in) | pending |
 | gain_code_supply | at most 0.3 dB | | 0.33 dB (slow_hot, 2.625 V) | pending |
 | gain_step_supply | at most 0.3 dB | | 0.047 dB (fast, 2.625 V) | met |
-| bandwidth_supply | at least 6 GHz | | 4.82 GHz (slow_hot, 2.375 V) | pending |
-| gain_mismatch_wide | sigma/mean at most 1 % | 0.89 % (400 samples) | | met |
-| tail_margin | at least 0 V | 0.273 V | 0.257 V (slow) | met |
+| bandwidth_supply | at least 6 GHz | | 4.79 GHz (slow_hot, 2.375 V) | pending |
+| gain_mismatch_wide | sigma/mean at most 1 % | 0.91 % (400 samples) | | met |
+| tail_margin | at least 0 V | 0.274 V | 0.257 V (slow) | met |
 
 gain_code_supply and gain_code_input_cm each take one range end alone. Both ends together (slow
 process, 85 C, 2.625 V, 1.50 V in) give a larger gain error than either row's figure.
@@ -117,8 +117,11 @@ wiring on each emitter node behind Re(0) (doc/failures.rst, 8.9) and, with the e
 bandwidth at slow_hot, is what keeps function and vce_max open. The series RC on Y at codes 0
 and 1 (600 fF) keeps the peaking's ringing short enough for a 66 % code-0 eye at typical.
 
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`); it is 287.1 by 275.2 um,
-most of the growth being the bypass MIMs and their switches, and its picture is
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`). A MOS longer than 15 um
+has a body tap at each end and between segments of at most 35 um of diffusion, so no part of
+an NMOS diffusion lies more than 18 um from a substrate tie (LU.b, 20 um, read for each part;
+the kit deck flags a diffusion only when all of it is out of reach). The core is 296.1 by
+278.2 um, most of the growth being the bypass MIMs and their switches, and its picture is
 `doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending` with its reason,
 which CI prints. The design failures met so far, with the attempts on the open rows and the
 correction paths compared, are in `doc/failures.rst`; the review of the plan and of each circuit
