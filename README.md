@@ -166,12 +166,12 @@ benches against the specification's locked limits in `signoff/drystep.limits.tom
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A full `.ci/run` in a fresh clone with an empty HOME took 2321 s (39 minutes, over the 30
-minutes aimed at) on 8 cores on 2026-12-21 (23:19 to 23:58 UTC, commit "Gain mismatch over 400
-samples met"), with both configurations OPEN. With the drawn core extracted in every bench, the
-spec section of the drystep configuration took 2024 s of it and that of core 89 s; `make
-signoff` alone took 33 minutes for drystep and 3 for core on this machine while other runs
-shared it.
+A full `.ci/run` in a fresh clone with an empty HOME took 2489 s (41 minutes, over the 30
+minutes aimed at) on 8 cores on 2026-12-24 (05:03 to 05:45 UTC, commit "Docs and pending list on
+the sign-off run of the layout with substrate ties"), with both configurations OPEN. With the
+drawn core extracted in every bench, the spec section of the drystep configuration took 2116 s
+of it and that of core 96 s; `make signoff` alone took 41 minutes for drystep and 2 for core on
+this machine while other runs shared it.
 
 ## 4. Files
 
