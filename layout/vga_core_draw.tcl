@@ -133,23 +133,21 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
     set tapc [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}]
     rect $tap $x0 $y0 [expr {$x0 + 0.3}] [expr {$y0 + $wf}]
     rect $tapc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x0 + 0.23}] [expr {$y0 + $wf - 0.07}]
-    # contact columns {x index}, the diffusion spans and the taps between them
+    # contact columns {x index}, the diffusion spans, the gates and the taps between spans
     set start [expr {$x0 + 0.8}]
     set cols {}
-    set fingers {}
     set taps {}
     for {set c 0} {$c <= $nf} {incr c} {
         set x [expr {$x0 + 0.8 + $c * $p + 1.6 * [llength $taps]}]
         lappend cols [list $x $c]
-        dict set fingers $c $x
         if {$c in $cuts} {
             rect hv${kind}diff $start $y0 [expr {$x + 0.3}] [expr {$y0 + $wf}]
             lappend taps [expr {$x + 0.8}]
             set x [expr {$x + 1.6}]
             set start $x
             lappend cols [list $x $c]
-            dict set fingers $c $x
         }
+        if {$c < $nf} { rect poly [expr {$x + 0.34}] [expr {$y0 - 0.23}] [expr {$x + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
     }
     rect hv${kind}diff $start $y0 [expr {$x + 0.3}] [expr {$y0 + $wf}]
     if {$long} { lappend taps [expr {$x + 0.8}] }
@@ -175,7 +173,6 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
         }
         pin $n [expr {$xs + 0.15}] [expr {$dir > 0 ? $y0 + $wf - 0.07 : $y0 + 0.07}] $dir
     }
-    dict for {c xs} $fingers { if {$c < $nf} { rect poly [expr {$xs + 0.34}] [expr {$y0 - 0.23}] [expr {$xs + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] } }
     # the taps at the cuts and the right end; one on VEE beside no VEE finger, as at the left,
     # takes no strap
     foreach xt $taps {
