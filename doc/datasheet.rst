@@ -402,12 +402,12 @@ below, then those of the long model record of section 8.
 
 .. image:: plots/eye_model.png
 
-The drawn core is shown below. It is 296.1 by 278.2 um, with the pair units in common-centroid
+The drawn core is shown below. It is 287.1 by 275.3 um, with the pair units in common-centroid
 rows with dummies between the emitter bands, the correction fingers and static tails at the
 bands' ends, the ladder and its replica in columns, the loop rows of each side mirrored, and the
-bypass MIMs with their switches in two rows along the bottom. A MOS longer than 15 um has a body
-tap at each end and between segments of at most 35 um of diffusion, so no part of an NMOS
-diffusion lies more than 18 um from a substrate tie (LU.b: 20 um).
+bypass MIMs with their switches in two rows along the bottom. An NMOS longer than 15 um has a
+contacted substrate strip along its bottom edge, joined to its left tap, so no part of an NMOS
+diffusion lies more than 12 um from a substrate tie (LU.b: 20 um).
 
 .. image:: vga_core_layout.png
 
@@ -684,22 +684,21 @@ the drawn core extracted, beside the schematic's.
      - Schematic
      - What bounds it
    * - Bandwidth
-     - 4.79 GHz (slow_hot)
+     - 4.82 GHz (slow_hot); 6.01 GHz at fast, 2.375 V (met)
      - 5.92 GHz (slow_hot)
      - the drawn core's wiring on the emitter nodes, EC, GT and Y; the gain-mismatch fix
-       (sense degeneration, 600 fF Y compensation) took 0.27 GHz extracted, the substrate
-       ties of the long NMOS 0.03 GHz
+       (sense degeneration, 600 fF Y compensation) took 0.27 GHz extracted
    * - PAM4 eye, every corner
-     - 41.0 % (slow_hot, code 7), 57 % or more elsewhere
+     - 41.8 % (slow_hot)
      - 59.6 % (slow_hot), met
      - the extracted code-7 bandwidth at slow_hot and the extracted core's code-0 peaking, from
        about 115 fF of wiring on each emitter node
    * - npn13G2 Vce at 2.625 V
-     - 1.55 V (fast_cold, 2.625 V)
+     - 1.547 V (fast_cold, 2.625 V)
      - not run (the op bench saves the extracted core's devices by name)
      - the same peaking: 31 to 35 % overshoot on the code-0 step
    * - Offset sigma
-     - 2.92 mV (3.16 mV over 400 samples)
+     - 2.81 mV (40 samples)
      - 3.16 mV
      - the sense chain's Vbe draws and the loop source's mismatch, which the npn loop passes at
        a fraction near one

@@ -440,8 +440,13 @@ cases and what was done about them are listed below.
    * - 25
      - LU.b read per part: long NMOS (Mx, My, Mk, Mrs6, Mrs7) had parts over 20 um from a tie.
      - breaks a kit rule
-     - Taps at both ends past 15 um, and between segments of at most 35 um: 18 um at most.
+     - A contacted substrate strip along each NMOS over 15 um: 12 um at most.
      - LU.b per part (KLayout script, not in the project); signoff run signoff/core.toml
+   * - 26
+     - Fast, 2.375 V bandwidth 5.96 GHz: inline taps lengthened the long NMOS and loop straps.
+     - misses a row
+     - Substrate strips under the NMOS instead; length as before: 6.01 GHz extracted.
+     - bandwidth_fast_low_supply
 
 7. Runs
 =======

@@ -640,8 +640,18 @@ Read per part, LU.b (no part of an N+ diffusion outside an n-well more than 20 u
 substrate tie) failed at eight places: the bypass switches Mx (83 um of fingers) and My, the
 replica tails Mk and the long replica switches Mrs6 and Mrs7 had a body tap at their left end
 only. The kit deck's LU.b flags only a diffusion that lies wholly out of reach, so the sign-off
-DRC passed. Fix: the MOS drawing of layout/vga_core_draw.tcl gives a device longer than 15 um a
-tap at its right end as well, and cuts one longer than 35 um into segments with a tap between
-each two, so that no part of a diffusion lies more than 18 um from a tap. The core grows from
-287.1 x 275.2 to 296.1 x 278.2 um; its wiring on GT and EC grows by 1 to 2 fF, and the extracted
-slow_hot bandwidth falls from 4.82 to 4.79 GHz (sign-off run of 2026-12-24).
+DRC passed. First fix: a tap at the right end of a device longer than 15 um, and a cut with a tap
+between segments of at most 35 um (section 12 gives its cost and the present drawing).
+
+12. Inline taps cost the fast, low-supply bandwidth
+===================================================
+The taps of section 11, inline at the cuts and right ends, lengthened Mx, My, Mk, Mrs6 and Mrs7
+by 1.3 to 4.5 um, and with them the correction-loop straps past those rows (FD, SD, GT, EC, S,
+XE, RE, BY and ZB each gained 0.4 to 3.3 fF); the cut columns added drain diffusion on RB6 and
+RA7. Bandwidth at fast process, 2.375 V, 85 C fell from 6.007 to 5.963 GHz at code 7 against
+6 GHz; the row bandwidth_supply printed only its worst corner (slow_hot, pending), so the miss
+went unseen until the row bandwidth_fast_low_supply judged that case alone. Fix: an NMOS longer
+than 15 um keeps its pre-tap length and gets a contacted substrate strip 0.5 um under its
+diffusion, joined to its left tap; no part of a diffusion is more than 12 um from a tie. The
+extracted loop nets are within 1 fF of the layout before the taps (EC2 +0.7, RB6 +0.9 fF). In
+the sign-off run of 2026-12-24 (10:25 to 11:11) the case gives 6.010 GHz, and slow_hot 4.82 GHz.

@@ -114,10 +114,11 @@ proc pin {net x y dir} { lappend ::pins [list $net [grid $x] [grid $y] $dir] }
 
 # hv MOS, vertical fingers, body tap at the left, gate bar and contact at the top right.
 # Drain fingers of the nets in reach run on into the band at ylimit.
-# Body taps keep every part of the diffusion within 18 um of one (LU.a for a PMOS's well and
-# LU.b for an NMOS's substrate: 20 um). A device longer than 15 um gets a second tap at its
-# right end; one longer than 35 um is cut into segments of at most 35 um with a tap between
-# each two, the column at a cut drawn on both sides of that tap.
+# Body taps keep every part of the diffusion within 20 um of one (LU.a for a PMOS's well, LU.b
+# for an NMOS's substrate). A PMOS longer than 15 um gets a second well tap at its right end.
+# An NMOS longer than 15 um gets a contacted substrate strip along its bottom edge, joined to
+# the left tap: no part of its diffusion is then more than the finger width and 0.5 um from a
+# tie, and the device is no longer, so the nets strapped past its row keep their length.
 proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
     set kind [expr {[string match *pmos* [device $name model]] ? "p" : "n"}]
     lassign [device $name nets] drain gate source body
@@ -126,45 +127,38 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
     set wf [grid [expr {[device $name w] / $nf}]]
     set p  [expr {$l + 0.38}]
     set long [expr {$nf * $p > 15}]
-    set segments [expr {$long ? int(ceil(($nf * $p + 0.3) / 35.0)) : 1}]
-    set cuts {}
-    for {set s 1} {$s < $segments} {incr s} { lappend cuts [expr {round($s * $nf / double($segments))}] }
-    set tap [expr {$kind eq "n" ? "hvpsd" : "hvnsd"}]
-    set tapc [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}]
-    rect $tap $x0 $y0 [expr {$x0 + 0.3}] [expr {$y0 + $wf}]
-    rect $tapc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x0 + 0.23}] [expr {$y0 + $wf - 0.07}]
-    # contact columns {x index}, the diffusion spans, the gates and the taps between spans
-    set start [expr {$x0 + 0.8}]
-    set cols {}
-    set taps {}
-    for {set c 0} {$c <= $nf} {incr c} {
-        set x [expr {$x0 + 0.8 + $c * $p + 1.6 * [llength $taps]}]
-        lappend cols [list $x $c]
-        if {$c in $cuts} {
-            rect hv${kind}diff $start $y0 [expr {$x + 0.3}] [expr {$y0 + $wf}]
-            lappend taps [expr {$x + 0.8}]
-            set x [expr {$x + 1.6}]
-            set start $x
-            lappend cols [list $x $c]
-        }
-        if {$c < $nf} { rect poly [expr {$x + 0.34}] [expr {$y0 - 0.23}] [expr {$x + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
+    if {$kind eq "p" && $nf * $p > 35} { error "mos $name: a PMOS over 35 um needs a well tap between its ends" }
+    rect [expr {$kind eq "n" ? "hvpsd" : "hvnsd"}] $x0 $y0 [expr {$x0 + 0.3}] [expr {$y0 + $wf}]
+    rect [expr {$kind eq "n" ? "hvpsc" : "hvnsc"}] [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x0 + 0.23}] [expr {$y0 + $wf - 0.07}]
+    set xd [expr {$x0 + 0.8}]
+    set xe [expr {$xd + $nf * $p + 0.3}]
+    rect hv${kind}diff $xd $y0 $xe [expr {$y0 + $wf}]
+    if {$kind eq "n" && $long} {
+        # the substrate strip 0.5 um under the diffusion, 0.27 um under the gate ends
+        set ys [expr {$y0 - 0.8}]
+        rect hvpsd $x0 $ys $xe [expr {$ys + 0.3}]
+        rect hvpsd $x0 $ys [expr {$x0 + 0.3}] $y0
+        rect hvpsc [expr {$x0 + 0.07}] [expr {$ys + 0.07}] [expr {$xe - 0.07}] [expr {$ys + 0.23}]
+        rect m1    [expr {$x0 + 0.045}] [expr {$ys + 0.02}] [expr {$xe - 0.045}] [expr {$ys + 0.28}]
+        rect m1    [expr {$x0 + 0.045}] [expr {$ys + 0.02}] [expr {$x0 + 0.255}] [expr {$y0 + 0.02}]
     }
-    rect hv${kind}diff $start $y0 [expr {$x + 0.3}] [expr {$y0 + $wf}]
-    if {$long} { lappend taps [expr {$x + 0.8}] }
     # a device on a quiet net keeps Metal2 to the pin ends of its fingers, against finger coupling
     set light [expr {$drain in $::quiet || $source in $::quiet}]
-    foreach col [concat $cols [list [list $x0 tap]]] {
-        lassign $col xs c
-        set n   [expr {$c eq "tap" ? $body : ($c % 2 ? $source : $drain)}]
+    for {set i 0} {$i <= $nf + 1} {incr i} {
+        set xs  [expr {$i <= $nf ? $xd + $i * $p : $x0}]
+        set n   [expr {$i > $nf ? $body : ($i % 2 ? $source : $drain)}]
         set dir [expr {$n in $down ? -1 : 1}]
         set ya  [expr {$y0 + 0.07}]
         set yb  [expr {$y0 + $wf - 0.07}]
         if {$light && $n ni $reach} { set ya [expr {$dir > 0 ? $yb - 0.6 : $ya}]; set yb [expr {$ya + 0.6}] }
-        if {$c ne "tap"} { rect hv${kind}dc [expr {$xs + 0.07}] [expr {$y0 + 0.07}] [expr {$xs + 0.23}] [expr {$y0 + $wf - 0.07}] }
+        if {$i <= $nf} {
+            rect hv${kind}dc [expr {$xs + 0.07}] [expr {$y0 + 0.07}] [expr {$xs + 0.23}] [expr {$y0 + $wf - 0.07}]
+            if {$i < $nf} { rect poly [expr {$xs + 0.34}] [expr {$y0 - 0.23}] [expr {$xs + 0.34 + $l}] [expr {$y0 + $wf + 0.6}] }
+        }
         rect m1   [expr {$xs + 0.045}] [expr {$y0 + 0.02}] [expr {$xs + 0.255}] [expr {$y0 + $wf - 0.02}]
         rect via1 [expr {$xs + 0.05}] $ya [expr {$xs + 0.25}] $yb
         rect m2   $xs $ya [expr {$xs + 0.3}] $yb
-        if {$c eq "tap" && $n eq "VEE" && $drain ne "VEE" && $source ne "VEE"} continue
+        if {$i > $nf && $n eq "VEE" && $drain ne "VEE" && $source ne "VEE"} continue
         if {$n in $reach} {
             set yb [expr {$ylimit > $y0 ? $y0 + $wf - 0.07 : $y0 + 0.07}]
             rect m2 $xs $yb [expr {$xs + 0.3}] $ylimit
@@ -173,22 +167,21 @@ proc mos {name x0 y0 {down ""} {reach ""} {ylimit 0}} {
         }
         pin $n [expr {$xs + 0.15}] [expr {$dir > 0 ? $y0 + $wf - 0.07 : $y0 + 0.07}] $dir
     }
-    # the taps at the cuts and the right end; one on VEE beside no VEE finger, as at the left,
-    # takes no strap
-    foreach xt $taps {
-        rect $tap  $xt $y0 [expr {$xt + 0.3}] [expr {$y0 + $wf}]
-        rect $tapc [expr {$xt + 0.07}] [expr {$y0 + 0.07}] [expr {$xt + 0.23}] [expr {$y0 + $wf - 0.07}]
+    set xg [expr {$xe + 0.45}]
+    if {$kind eq "p" && $long} {
+        set xt [expr {$xe + 0.5}]
+        rect hvnsd $xt $y0 [expr {$xt + 0.3}] [expr {$y0 + $wf}]
+        rect hvnsc [expr {$xt + 0.07}] [expr {$y0 + 0.07}] [expr {$xt + 0.23}] [expr {$y0 + $wf - 0.07}]
         rect m1    [expr {$xt + 0.045}] [expr {$y0 + 0.02}] [expr {$xt + 0.255}] [expr {$y0 + $wf - 0.02}]
-        if {$body eq "VEE" && $drain ne "VEE" && $source ne "VEE"} continue
         set dir [expr {$body in $down ? -1 : 1}]
         set ya [expr {$dir > 0 ? $y0 + $wf - 0.67 : $y0 + 0.07}]
         rect via1 [expr {$xt + 0.05}] $ya [expr {$xt + 0.25}] [expr {$ya + 0.6}]
         rect m2   $xt $ya [expr {$xt + 0.3}] [expr {$ya + 0.6}]
         pin $body [expr {$xt + 0.15}] [expr {$dir > 0 ? $ya + 0.6 : $ya}] $dir
+        set xg [expr {$xg + 1.3}]
     }
-    set xg [expr {$x + 0.75 + ($long ? 1.3 : 0)}]
     set yb [expr {$y0 + $wf + 0.3}]
-    rect poly [expr {$x0 + 1.14}] $yb [expr {$xg + 0.23}] [expr {$yb + 0.3}]
+    rect poly [expr {$xd + 0.34}] $yb [expr {$xg + 0.23}] [expr {$yb + 0.3}]
     rect pc   $xg [expr {$yb + 0.07}] [expr {$xg + 0.16}] [expr {$yb + 0.23}]
     rect m1   [expr {$xg - 0.05}] [expr {$yb + 0.04}] [expr {$xg + 0.52}] [expr {$yb + 0.26}]
     rect via1 [expr {$xg + 0.26}] [expr {$yb + 0.05}] [expr {$xg + 0.46}] [expr {$yb + 0.25}]

@@ -117,11 +117,11 @@ wiring on each emitter node behind Re(0) (doc/failures.rst, 8.9) and, with the e
 bandwidth at slow_hot, is what keeps function and vce_max open. The series RC on Y at codes 0
 and 1 (600 fF) keeps the peaking's ringing short enough for a 66 % code-0 eye at typical.
 
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`). A MOS longer than 15 um
-has a body tap at each end and between segments of at most 35 um of diffusion, so no part of
-an NMOS diffusion lies more than 18 um from a substrate tie (LU.b, 20 um, read for each part;
-the kit deck flags a diffusion only when all of it is out of reach). The core is 296.1 by
-278.2 um, most of the growth being the bypass MIMs and their switches, and its picture is
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`). An NMOS longer than 15 um
+has a contacted substrate strip along its bottom edge, joined to its left tap, and a PMOS that
+long a well tap at each end, so no part of an NMOS diffusion lies more than 12 um from a
+substrate tie (LU.b, 20 um, read for each part; the kit deck flags a diffusion only when all of
+it is out of reach). The core is 287.1 by 275.3 um, most of the growth being the bypass MIMs and their switches, and its picture is
 `doc/vga_core_layout.png`. Every row that is not met stands in `signoff/pending` with its reason,
 which CI prints. The design failures met so far, with the attempts on the open rows and the
 correction paths compared, are in `doc/failures.rst`; the review of the plan and of each circuit
