@@ -243,7 +243,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
    * - -3 dB bandwidth, every code
      - at least 6 GHz
      - 6.36 GHz
-     - 4.79 GHz (slow_hot)
+     - 4.82 GHz (slow_hot)
      - extracted
      - open
    * - 
@@ -266,7 +266,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - Input offset sigma, code 7
      - at most 2 mV
-     - 2.92 mV
+     - 2.81 mV
      -
      - extracted
      - open
@@ -278,7 +278,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - open
    * - Gain mismatch sigma, code 7, 40 samples
      - at most 1 %
-     - 0.82 %
+     - 0.99 %
      -
      - extracted
      - met
@@ -290,7 +290,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - Gain mismatch sigma, code 7, 400 samples (project row gain_mismatch_wide)
      - at most 1 %
-     - 0.91 %
+     - 0.89 %
      -
      - extracted
      - met
@@ -320,7 +320,7 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - open
    * - PAM4 eye, 12.5 GBd, codes 0 and 7, typical
      - at least 50 %
-     - 65.3 %
+     - 65.8 %
      -
      - extracted
      - met
@@ -332,8 +332,8 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
      - met
    * - PAM4 eye, every corner
      - at least 50 %
-     - 65.3 %
-     - 41.0 % (slow_hot)
+     - 65.8 %
+     - 41.8 % (slow_hot)
      - extracted
      - open
    * - 
@@ -357,12 +357,12 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
    * - Bandwidth, stretch
      - at least 8 GHz
      - 6.36 GHz
-     - 4.79 GHz (slow_hot)
+     - 4.82 GHz (slow_hot)
      - extracted
      - not met
    * - Offset sigma, stretch
      - at most 1 mV
-     - 2.92 mV
+     - 2.81 mV
      -
      - extracted
      - not met
@@ -724,7 +724,7 @@ the commit that carries this datasheet unless the table says otherwise.
      - Figures
    * - ``make signoff`` (``signoff run signoff/drystep.toml``, then ``signoff run
        signoff/core.toml``)
-     - 2026-12-24 04:09 to 04:50, 04:50 to 04:52
+     - 2026-12-24 10:25 to 11:11, 11:12 to 11:14
      - extracted figures of sections 5 and 9, section 7, section 11
    * - ``make schematic`` (``signoff sim signoff/drystep.toml ac dc mm stb pwr tran startup
        --schematic``)

@@ -430,7 +430,7 @@ cases and what was done about them are listed below.
      - Code-7 gain mismatch 1.04 % over 400 samples; 40 samples hid it.
      - blocks gain_mismatch
      - Five sense units and diodes behind 7 ohm rsil, VGON switch 3 x 3, Y compensation 600 fF:
-       0.91 % extracted.
+       0.89 % extracted.
      - mm, gain_mismatch_wide (400 samples)
    * - 24
      - Datasheet misread: start-up settling, supply rise, both range ends.

@@ -54,8 +54,8 @@ level, so that the stb bench can break the converter loop on both sides at once.
 ## 2. Results
 
 The extracted figures below come from `signoff run signoff/drystep.toml` and
-`signoff run signoff/core.toml`, both run by `make signoff` on 2026-12-24 (04:09 to 04:50 and
-04:50 to 04:52 UTC) on the circuit of the commit that carries this README, as `.ci/run` runs
+`signoff run signoff/core.toml`, both run by `make signoff` on 2026-12-24 (10:25 to 11:11 and
+11:12 to 11:14 UTC) on the circuit of the commit that carries this README, as `.ci/run` runs
 them. Every bench of both configurations simulates the whole amplifier with the drawn vga_core
 extracted (capacitance only) and the other cells from their schematics, with estimated loads for
 the wiring between the cells. The schematic figures come from the same benches with vga_core from
@@ -68,43 +68,44 @@ are 40 fixed-seed mismatch samples at typ; the project row gain_mismatch_wide be
 |---|---|---|---|---|---|---|
 | gain_step | at most 0.3 dB | 0.004 dB | 0.047 dB (fast) | 0.006 dB | 0.040 dB (slow_hot) | met |
 | gain_code | at most 0.3 dB | 0.008 dB | 0.254 dB (slow_hot) | 0.012 dB | 0.233 dB (slow_hot) | met |
-| bandwidth | at least 6 GHz | 6.36 GHz | 4.79 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | pending |
+| bandwidth | at least 6 GHz | 6.40 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | pending |
 | linearity | at most 2 % | 0.36 % | 0.49 % (fast) | 0.36 % | 0.48 % (fast) | met |
-| offset | sigma at most 2 mV | 2.92 mV | | 3.16 mV | | pending |
-| gain_mismatch | sigma/mean at most 1 % | 0.82 % | | 0.93 % | | met |
+| offset | sigma at most 2 mV | 2.81 mV | | 3.16 mV | | pending |
+| gain_mismatch | sigma/mean at most 1 % | 0.99 % | | 0.93 % | | met |
 | cm_phase_margin | at least 55 deg | 77.6 deg | 76.5 deg (slow) | 77.6 deg | 76.5 deg (slow) | met |
 | power | at most 55 mW | 50.9 mW | | 51.0 mW | | met |
 | vce_max | at most 1.5 V at 2.625 V | 1.51 V | 1.55 V (fast_cold) | | | pending |
-| function_typ | eye at least 50 % | 65.3 % (code 7), 66.3 % (code 0) | | 77.6 % (code 7), 95.9 % (code 0) | | met |
-| function | eye at least 50 % | 65.3 % | 41.0 % (slow_hot, code 7) | 77.6 % | 59.6 % (slow_hot, code 7) | pending |
+| function_typ | eye at least 50 % | 65.8 % (code 7), 66.0 % (code 0) | | 77.6 % (code 7), 95.9 % (code 0) | | met |
+| function | eye at least 50 % | 65.8 % | 41.8 % (slow_hot) | 77.6 % | 59.6 % (slow_hot, code 7) | pending |
 | startup: start-up settling of the outputs (common mode and differential output within 10 mV after a 100 ns supply ramp, no signal) | at most 500 ns | 121 ns | 139 ns (slow_hot) | 120 ns | 139 ns (slow_hot) | met |
 | model_agreement | at most 0.3 dB | 0.143 dB | 0.162 dB (slow_hot) | | | met (model against the extracted amplifier) |
-| bandwidth_stretch | at least 8 GHz | 6.36 GHz | 4.79 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | stretch, not met |
-| offset_stretch | sigma at most 1 mV | 2.92 mV | | 3.16 mV | | stretch, not met |
+| bandwidth_stretch | at least 8 GHz | 6.40 GHz | 4.82 GHz (slow_hot) | 7.72 GHz | 5.92 GHz (slow_hot) | stretch, not met |
+| offset_stretch | sigma at most 1 mV | 2.81 mV | | 3.16 mV | | stretch, not met |
 
 VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
 loop has settled.
 
 The core configuration judges core_gain_step (0.047 dB, fast), core_gain_code (0.254 dB,
-slow_hot) and core_bandwidth (4.79 GHz, slow_hot) on the same extracted amplifier; the first two
+slow_hot) and core_bandwidth (4.82 GHz, slow_hot) on the same extracted amplifier; the first two
 are met and the third is pending. The project's own rows are listed below, from the same drystep
 run.
 
 | Row | Limit | Typ | Worst (corner) | State |
 |---|---|---|---|---|
 | replica_phase_margin | at least 55 deg | 63.0 deg | 57.7 deg (slow) | met |
-| converter_phase_margin | at least 55 deg | 46.9 deg | 42.0 deg (slow_hot, code 7, common mode) | pending (57.0 deg worst on the schematic) |
+| converter_phase_margin | at least 55 deg | 47.3 deg | 42.4 deg (slow_hot, code 7, common mode) | pending (57.0 deg worst on the schematic) |
 | startup_high | at most 500 ns | 75.6 ns | 95.9 ns (slow_hot) | met |
 | startup_vgon, startup_vgon_high | at most 20 mV | 0.002 mV | 0.107 mV (slow_hot) | met |
 | startup_cm | at most 20 mV | 0.0003 mV | 0.0004 mV (slow_hot) | met |
 | startup_gain, startup_gain_high | at most 0.3 dB | 0.001 dB | 0.001 dB (fast) | met |
 | gain_code_input_cm | at most 0.3 dB | | 0.35 dB (fast, 1.50 V in) | pending |
 | gain_step_input_cm | at most 0.3 dB | | 0.085 dB (fast_cold, 1.50 V in) | met |
-| bandwidth_input_cm | at least 6 GHz | | 4.78 GHz (slow_hot, 1.60 V in) | pending |
+| bandwidth_input_cm | at least 6 GHz | | 4.81 GHz (slow_hot, 1.60 V in) | pending |
 | gain_code_supply | at most 0.3 dB | | 0.33 dB (slow_hot, 2.625 V) | pending |
 | gain_step_supply | at most 0.3 dB | | 0.047 dB (fast, 2.625 V) | met |
-| bandwidth_supply | at least 6 GHz | | 4.79 GHz (slow_hot, 2.375 V) | pending |
-| gain_mismatch_wide | sigma/mean at most 1 % | 0.91 % (400 samples) | | met |
+| bandwidth_supply | at least 6 GHz | | 4.82 GHz (slow_hot, 2.375 V) | pending |
+| bandwidth_fast_low_supply | at least 6 GHz | | 6.01 GHz (fast, 2.375 V) | met |
+| gain_mismatch_wide | sigma/mean at most 1 % | 0.89 % (400 samples) | | met |
 | tail_margin | at least 0 V | 0.274 V | 0.257 V (slow) | met |
 
 gain_code_supply and gain_code_input_cm each take one range end alone. Both ends together (slow
