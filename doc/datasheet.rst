@@ -370,9 +370,9 @@ rows are listed, with their reasons, in ``signoff/pending`` and in section 9.
 VGON and the gain settle later than the outputs: the code-7 gain runs high until the VGON replica
 loop has settled.
 
-The PAM4 eye at typical is 65.3 % at code 7 and 66.3 % at code 0 with the core extracted,
-against 77.6 and 95.9 % on the schematic. At slow_hot the extracted eye is 41.0 % at code 7 and
-43.1 % at code 0, closed by the extracted bandwidth and the code-0 peaking there (section 9). The project's own rows cover
+The PAM4 eye at typical is 65.8 % at code 7 and 66.0 % at code 0 with the core extracted,
+against 77.6 and 95.9 % on the schematic. At slow_hot the extracted eye is 41.8 % at code 7 and
+42.7 % at code 0, closed by the extracted bandwidth and the code-0 peaking there (section 9). The project's own rows cover
 the loops, start-up and the ends of the supply and input ranges. They are listed in the README
 with the same run; those not met are in section 9.
 
@@ -589,8 +589,8 @@ gives the figures of each corner.
      - 164
 
 At code 7 the model's eye is one to five points above the transistor-level PAM4 bench of
-section 5 (67.0 against 65.3 % at typical, 45.4 against 41.0 % at slow_hot). At code 0 it is
-more open in height (85.3 against 66.3 % at typical) but only 12 to 19 % of the UI wide at typ,
+section 5 (67.3 against 65.8 % at typical, 46.2 against 41.8 % at slow_hot). At code 0 it is
+more open in height (86.8 against 66.0 % at typical) but only 12 to 19 % of the UI wide at typ,
 slow and slow_hot: the model fits the extracted core's code-0 lift up to 12.5 GHz only, so it
 keeps the ringing that closes the width and not all of the overshoot that closes the
 transistors' height. The second
